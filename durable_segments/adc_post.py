@@ -36,14 +36,19 @@ def options(argv):
 
 
 def figures(result):
+    low, high = result.ends
     lines = [("code_error_lsb", f"{result.code_error_lsb:.6g}")]
     lines += [(f"code_{index}", str(code)) for index, code in enumerate(result.codes)]
     lines += [
-        ("refined_low_lsb",  f"{result.refined[0]:.6g}"),
-        ("refined_high_lsb", f"{result.refined[-1]:.6g}"),
-        ("threshold_mv",     f"{result.theta * 1e3:.6g}"),
-        ("lsb_t_uv",         f"{result.lsb_t * 1e6:.6g}"),
-        ("worst_input",      str(result.worst)),
+        ("refined_low_lsb",        f"{result.refined[0]:.6g}"),
+        ("refined_high_lsb",       f"{result.refined[-1]:.6g}"),
+        ("threshold_low_mv",       f"{low.theta * 1e3:.6g}"),
+        ("threshold_high_mv",      f"{high.theta * 1e3:.6g}"),
+        ("code_error_at_low_lsb",  f"{low.largest:.6g}"),
+        ("code_error_at_high_lsb", f"{high.largest:.6g}"),
+        ("tolerance_lsb",          f"{result.tolerance:.6g}"),
+        ("lsb_t_uv",               f"{result.lsb_t * 1e6:.6g}"),
+        ("worst_input",            str(result.worst)),
     ]
     return "".join(f"{name} = {value}\n" for name, value in lines)
 

@@ -19,6 +19,13 @@ TRIAL_LEAD    = 2e-9      # before comp_clk rises
 DECISION_LEAD = 5e-9      # before comp_clk falls
 CODE_DELAY    = 600e-9    # after valid rises
 
+# The residue window is never narrower than this, in LSB either side. A
+# decision within the comparator's noise of the threshold (held within
+# 0.25 LSB rms) can go either way without being wrong, and two trials 19 uV
+# apart did so in one tt sample. A wrong decision from a fault leaves the
+# residue a whole LSB or more outside.
+TOLERANCE_FLOOR = 0.25
+
 class MeasurementError(ValueError):
     pass
 
@@ -37,16 +44,47 @@ class Conversion:
 
 
 @dataclass
-class Result:
-    conversions: list
-    lsb_t: float
+class Evaluation:
     theta: float
-    tolerance: float
     rho: np.ndarray
     refined: np.ndarray
     errors: np.ndarray
-    code_error_lsb: float
+    largest: float
     worst: int
+
+
+@dataclass
+class Result:
+    conversions: list
+    lsb_t: float
+    bracket: tuple
+    tolerance: float
+    ends: tuple
+    chosen: Evaluation
+
+    @property
+    def code_error_lsb(self):
+        return self.chosen.largest
+
+    @property
+    def worst(self):
+        return self.chosen.worst
+
+    @property
+    def theta(self):
+        return self.chosen.theta
+
+    @property
+    def rho(self):
+        return self.chosen.rho
+
+    @property
+    def refined(self):
+        return self.chosen.refined
+
+    @property
+    def errors(self):
+        return self.chosen.errors
 
     @property
     def codes(self):
@@ -187,22 +225,33 @@ def code_error(vin, refined, codes):
 # Whole measurement
 # ----------------------------------------------------------------------------
 
+def evaluate(records, theta, lsb_t):
+    """Code errors with the threshold taken at theta."""
+    rho = np.array([(record.residue - theta) / lsb_t for record in records])
+    codes = np.array([record.code for record in records])
+    refined = refine(codes, rho)
+    vin = [record.vin for record in records]
+    errors, largest, worst = code_error(vin, refined, codes)
+    return Evaluation(theta, rho, refined, errors, largest, worst)
+
+
 def measure(wave, vdd, expected=INPUTS):
     records = conversions(wave, vdd, expected)
     lsb_t = trial_step(records)
 
+    # window about the middle of the bracket
     low, high = threshold_bracket(records)
-    theta = (low + high) / 2
-    tolerance = (high - low) / 2 / lsb_t
+    middle = (low + high) / 2
+    tolerance = max((high - low) / 2 / lsb_t, TOLERANCE_FLOOR)
+    for index, record in enumerate(records):
+        residue_window(index, record.residue, middle, lsb_t, tolerance)
 
-    rho = np.array([residue_window(index, record.residue, theta, lsb_t, tolerance)
-                    for index, record in enumerate(records)])
-    codes = np.array([record.code for record in records])
-    refined = refine(codes, rho)
-
-    vin = [record.vin for record in records]
-    errors, largest, worst = code_error(vin, refined, codes)
-    return Result(records, lsb_t, theta, tolerance, rho, refined, errors, largest, worst)
+    # An error in the threshold moves both refined endpoints and so every
+    # code error by the same amount, so each end of the bracket is tried and
+    # the larger worst error is kept.
+    ends = (evaluate(records, low, lsb_t), evaluate(records, high, lsb_t))
+    chosen = max(ends, key=lambda end: end.largest)
+    return Result(records, lsb_t, (low, high), tolerance, ends, chosen)
 
 
 def measure_file(path, vdd, expected=INPUTS):

@@ -40,11 +40,12 @@ class Trace:
         self.points += [(time, self.points[-1][1]), (time + EDGE, value)]
 
 
-def write_wave(path, inputs, flip=None, comparator_follows=False):
+def write_wave(path, inputs, flip=None, comparator_follows=False, residue_shift=(None, 0.0)):
     """Ideal SAR over frames of 16 cycles; flip=(input, bit) inverts one decision.
 
     The logic takes the inverted decision while comp shows the true one,
-    unless comparator_follows is set.
+    unless comparator_follows is set. residue_shift=(input, LSB) moves one
+    end-of-conversion residue, as drift of T would.
     """
     traces = {name: Trace(0.0) for name in WAVE_NAMES}
     traces["vcm"] = Trace(VCM)
@@ -76,7 +77,8 @@ def write_wave(path, inputs, flip=None, comparator_follows=False):
             traces["comp"].step(cycle + PERIOD / 2 + 20e-9, 0)
             code = trial & ~(1 << bit) if decision else trial
             settle = cycle + PERIOD / 2 + 100e-9
-        traces["top"].step(settle, VCM + LSB_T * (code - x) + THETA)
+        drift = residue_shift[1] if residue_shift[0] == index else 0.0
+        traces["top"].step(settle, VCM + LSB_T * (code - x + drift) + THETA)
 
         # result
         valid = start + 11 * PERIOD
@@ -113,19 +115,60 @@ def shifted(index, amount):
 # ----------------------------------------------------------------------------
 
 def test_known_answer(tmp_path):
-    # Input 4 moved up 0.7 LSB lands 0.2 LSB above code 512. The decisions then
-    # bracket theta from -0.2 to +0.5 LSB, so theta reads 0.15 LSB high and every
-    # refined value with it: error 512.5 - (511.5 + 0.15) = 0.85 LSB.
-    result = measure_file(write_wave(tmp_path / "adc_wave.txt", shifted(4, 0.7)), VDD)
-    assert result.code_error_lsb == pytest.approx(0.85, abs=1e-6)
+    # Input 4 moved up 0.7 LSB lands 0.2 LSB above code 512, a true error of
+    # 1.00 LSB. Input 2 sits exactly on code 281, so a trial meets the
+    # threshold and the bracket runs from theta to theta + 0.5 LSB. At the low
+    # end every refined value is exact.
+    inputs = shifted(4, 0.7)
+    inputs[2] -= 0.5
+    result = measure_file(write_wave(tmp_path / "adc_wave.txt", inputs), VDD)
+    assert result.code_error_lsb == pytest.approx(1.00, abs=1e-6)
     assert result.worst == 4
-    assert result.errors[0] == pytest.approx(-0.15, abs=1e-6)
+    assert result.theta == pytest.approx(THETA, abs=1e-9)
+    assert result.bracket[1] == pytest.approx(THETA + 0.5 * LSB_T, abs=1e-9)
+    assert result.ends[1].largest == pytest.approx(0.5, abs=1e-6)
+    assert result.errors[2] == pytest.approx(0.0, abs=1e-6)
     assert list(result.codes) == [51 + 115 * index + (index == 4) for index in range(9)]
     assert result.lsb_t == pytest.approx(LSB_T, rel=1e-9)
-    assert result.theta == pytest.approx(THETA + 0.15 * LSB_T, abs=1e-9)
+    assert result.refined[0] == pytest.approx(51.5, abs=1e-6)
+    assert result.refined[-1] == pytest.approx(971.5, abs=1e-6)
+
+
+def test_bracket_bounds_error(tmp_path):
+    # Without a trial on the threshold the bracket runs from -0.2 to +0.5 LSB
+    # about it. The middle would print 0.85 for the true 1.00; the low end
+    # prints 1.20, the high end 0.50, and the larger is kept.
+    result = measure_file(write_wave(tmp_path / "adc_wave.txt", shifted(4, 0.7)), VDD)
+    low, high = result.ends
+    assert low.largest == pytest.approx(1.20, abs=1e-6)
+    assert high.largest == pytest.approx(0.50, abs=1e-6)
+    assert result.code_error_lsb == pytest.approx(1.20, abs=1e-6)
+    assert result.theta == pytest.approx(THETA - 0.2 * LSB_T, abs=1e-9)
     assert result.tolerance == pytest.approx(0.35, abs=1e-6)
-    assert result.refined[0] == pytest.approx(51.65, abs=1e-6)
-    assert result.refined[-1] == pytest.approx(971.65, abs=1e-6)
+    assert result.worst == 4
+
+
+def narrow_bracket():
+    # Inputs 0.01 LSB either side of a code make a bracket 0.02 LSB wide.
+    inputs = list(LINE)
+    inputs[3] = 397.01
+    inputs[5] = 626.99
+    return inputs
+
+
+@pytest.mark.parametrize("shift", [0.03, -0.03])
+def test_residue_near_window_passes(tmp_path, shift):
+    # The half bracket is 0.01 LSB, and the residue of input 6 lies 0.03 LSB
+    # beyond it, above for a positive shift and below for a negative one.
+    inputs = narrow_bracket()
+    inputs[6] = 741.0 + 0.01 if shift > 0 else 742.0 - 0.01
+    drift = 0.05 if shift > 0 else -0.05
+    path = write_wave(tmp_path / "adc_wave.txt", inputs, residue_shift=(6, drift))
+    result = measure_file(path, VDD)
+    assert result.tolerance == pytest.approx(0.25, abs=1e-9)
+    assert (result.bracket[1] - result.bracket[0]) / LSB_T == pytest.approx(0.02, abs=1e-6)
+    rho = (result.conversions[6].residue - sum(result.bracket) / 2) / LSB_T
+    assert abs(rho - (0.04 if shift > 0 else -1.04)) < 1e-6
 
 
 def test_cli_figures(tmp_path):
@@ -133,11 +176,15 @@ def test_cli_figures(tmp_path):
     run = post(SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD))
     assert run.returncode == 0, run.stderr
     figures = dict(line.split(" = ") for line in run.stdout.splitlines())
-    assert float(figures["code_error_lsb"]) == pytest.approx(0.85, abs=1e-5)
+    assert float(figures["code_error_lsb"]) == pytest.approx(1.20, abs=1e-5)
+    assert float(figures["code_error_at_low_lsb"]) == pytest.approx(1.20, abs=1e-5)
+    assert float(figures["code_error_at_high_lsb"]) == pytest.approx(0.50, abs=1e-5)
+    assert float(figures["threshold_high_mv"]) - float(figures["threshold_low_mv"]) == \
+        pytest.approx(0.7 * LSB_T * 1e3, abs=1e-6)
     assert figures["code_4"] == "512"
     assert figures["worst_input"] == "4"
     assert float(figures["lsb_t_uv"]) == pytest.approx(LSB_T * 1e6, rel=1e-5)
-    assert len(figures) == 15
+    assert len(figures) == 19
 
 
 def test_cli_needs_environment():
@@ -212,8 +259,9 @@ def test_reader_columns(tmp_path):
 # Wrong decision
 # ----------------------------------------------------------------------------
 
-def test_planted_wrong_decision(tmp_path):
-    path = write_wave(tmp_path / "adc_wave.txt", LINE, flip=(4, 5))
+@pytest.mark.parametrize("inputs", [LINE, narrow_bracket()])
+def test_planted_wrong_decision(tmp_path, inputs):
+    path = write_wave(tmp_path / "adc_wave.txt", inputs, flip=(4, 5))
     with pytest.raises(WindowError, match="conversion 4"):
         measure_file(path, VDD)
     run = post("--wave", str(path), "--vdd", str(VDD))
