@@ -41,7 +41,19 @@ signoff: all
 adc: all
 	signoff sim signoff/adc.toml adc --corner tt
 
+# Both integration methods side by side on the adc bench at tt, for the CPU
+# cost of gear against trap.
+integration: all
+	mkdir -p $(BUILD)/integration
+	signoff sim -D integration=trap --out $(BUILD)/integration/trap \
+	    signoff/adc.toml adc --corner tt --samples 0 > $(BUILD)/integration/trap.log 2>&1 & \
+	signoff sim -D integration=gear --out $(BUILD)/integration/gear \
+	    signoff/adc.toml adc --corner tt --samples 0 > $(BUILD)/integration/gear.log 2>&1 & \
+	wait
+	grep -H "analysis time" $(BUILD)/integration/*/spec/adc/tt/run.log
+	grep -H "^code_error_lsb" $(BUILD)/integration/*/spec/adc/tt/post.log
+
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all tables test signoff adc clean
+.PHONY: all tables test signoff adc integration clean
