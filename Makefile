@@ -28,6 +28,10 @@ $(BUILD):
 tables:
 	$(PYTHON) tables/make_tables.py
 
+# driver settling and comparator decision time on the blocks' current netlists
+delays:
+	$(PYTHON) tables/make_delays.py
+
 # ----------------------------------------------------------------------------
 # tests and sign-off
 # ----------------------------------------------------------------------------
@@ -41,7 +45,14 @@ signoff: all
 adc: all
 	signoff sim signoff/adc.toml adc --corner tt
 
+# ----------------------------------------------------------------------------
+# crossing corners (outside CI, results committed)
+# ----------------------------------------------------------------------------
+
+crossings: all
+	$(PYTHON) crossings/run_crossings.py
+
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all tables test signoff adc clean
+.PHONY: all tables delays test signoff adc crossings clean

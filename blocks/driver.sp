@@ -4,9 +4,10 @@
 
 .subckt driver in en en_b bot vref vss
 
-* One size serves every plate. At ss, 1.7 V, -40 C a 4-unit segment settles
-* to 0.1 mV in 61 ns rising and b5 in 38 ns falling, from the logic edge,
-* so a per-plate size would only save gate area. PMOS gates swing to vdd
+* One size serves every plate. At ss_cold a 4-unit segment settles to
+* vref/10240 in 83 ns rising and 32 ns falling from the logic edge
+* (tables/delay_driver.csv), far inside the 625 ns half clock period, so a
+* per-plate size would only save gate area. PMOS gates swing to vdd
 * above vref, which holds them hard off. Disabled, the driver draws under
 * 11 pA from a plate anywhere in 0 to 1.2 V at ff, 1.9 V, 85 C.
 
