@@ -16,8 +16,8 @@ top-plate and bridge-node reset settling while tracking
 * fall. Two starts are run, each the worst of its kind:
 *   1  plates at vss, input at vref, T kicked up
 *   2  plates at vref, input 0 V, T and B kicked down
-* The error is given in LSB at T, which is 0.95 mV (the dac bench's lsb_mv
-* is 0.96 mV at ss_cold).
+* The band is 0.1 LSB at T, with the LSB taken as 0.94 mV, below the dac
+* bench's lsb_mv at every corner and crossing (0.944 to 0.960 mV).
 .param in_fixed    = 0
 .param in_scale    = 1
 .param plate_start = 0
@@ -81,7 +81,7 @@ xdut    vin vref vcm vdd vss track track_b reset reset_b comp_clk
 set num_threads=1
 save v(vcm_s) v(vdd) v(reset) v(xdut.top) v(xdut.bridge)
 
-let lsb_top = 0.95m
+let lsb_top = 0.94m
 
 * input fixed part, input share of vref, plates from vref (1) or vss (0)
 compose fixed values 0  0
