@@ -28,6 +28,10 @@ $(BUILD):
 tables:
 	$(PYTHON) tables/make_tables.py
 
+# driver settling and comparator decision time on the blocks' current netlists
+delays:
+	$(PYTHON) tables/make_delays.py
+
 # ----------------------------------------------------------------------------
 # tests and sign-off
 # ----------------------------------------------------------------------------
@@ -53,7 +57,14 @@ integration: all
 	grep -H "analysis time" $(BUILD)/integration/*/spec/adc/tt/run.log
 	grep -H "^code_error_lsb" $(BUILD)/integration/*/spec/adc/tt/post.log
 
+# ----------------------------------------------------------------------------
+# crossing corners (outside CI, results committed)
+# ----------------------------------------------------------------------------
+
+crossings: all
+	$(PYTHON) crossings/run_crossings.py
+
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all tables test signoff adc integration clean
+.PHONY: all tables delays test signoff adc integration crossings clean
