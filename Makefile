@@ -22,6 +22,23 @@ $(BUILD):
 	mkdir -p $@
 
 # ----------------------------------------------------------------------------
+# drawn DAC array
+# ----------------------------------------------------------------------------
+# doc/layout.png is committed; remake it with `make layout_png` after a change.
+
+GDS := $(BUILD)/gds/dac_array.gds
+
+all: $(GDS)
+
+layout: $(GDS)
+
+$(GDS): layout/dac_array.py
+	$(PYTHON) layout/dac_array.py $@
+
+layout_png: $(GDS)
+	klayout -zz -r layout/plot_layout.py -rd gds=$(GDS) -rd png=doc/layout.png
+
+# ----------------------------------------------------------------------------
 # sizing tables (committed; regenerate only when the kit changes)
 # ----------------------------------------------------------------------------
 
@@ -44,4 +61,4 @@ adc: all
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all tables test signoff adc clean
+.PHONY: all layout layout_png tables test signoff adc clean
