@@ -112,9 +112,10 @@ xb4_0     top     b4      sky130_fd_pr__cap_mim_m3_1  w=4  l=4
 * bridge and sub-DAC, top plates on bridge
 * ----------------------------------------------------------------------------
 
-* Cb = 16/15 Cu: (l + 0.15)/(4 + 0.15) = 16/15 at nominal edge bias, within
-* 0.2% of 16/15 Cu at cap high and low. No T-B coupling is drawn here, so Cb
-* keeps its full value until extraction gives the coupling to take off.
+* Cb = 16/15 Cu less the extracted T-B coupling, with Cu as extracted: the
+* unit's 34.45 fF of MIM plus the 0.195 fF that its met4 tap adds to its own
+* bottom plate. The T-B coupling (0.212 fF) is almost all Cb's own tap, so
+* Cb = 16/15 x 34.64 - 0.21 = 36.74 fF, which l = 4.275 gives at tt.
 xbridge   top     bridge  sky130_fd_pr__cap_mim_m3_1  w=4  l=4.275
 
 * sub bit 3
@@ -138,52 +139,78 @@ xsub1_0   bridge  sub1    sky130_fd_pr__cap_mim_m3_1  w=4  l=4
 xsub1_1   bridge  sub1    sky130_fd_pr__cap_mim_m3_1  w=4  l=4
 xsub0_0   bridge  sub0    sky130_fd_pr__cap_mim_m3_1  w=4  l=4
 
-* Ct = Cu - Cpb with Cpb estimated at 1.5 fF. The drawn Ct gives Cu - Ct of
-* 1.49 fF at nominal, 1.70 fF at cap high and 1.30 fF at cap low.
-xterm     bridge  vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=3.82
+* Ct = Cu - Cpb with the extracted Cpb of 8.59 fF (B to vss and substrate,
+* mostly the fringe of the met4 B teeth and strap, and Cb's bottom plate):
+* 34.64 - 8.59 = 26.05 fF, l = 2.99. Cpb does not follow the MIM corners,
+* which moves the sub-DAC weight by 0.03 LSB at cap high and low.
+xterm     bridge  vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=2.99
 
 * ----------------------------------------------------------------------------
 * dummies
 * ----------------------------------------------------------------------------
 
-* Four dummies stand for the ring around the array. They carry no signal,
-* so only LVS needs the full count, which is set when the array is drawn.
+* As drawn: the ring around the main array and the sub-DAC, the column
+* between them, the sub-DAC's lower rows and the one spare position of the
+* 8 x 8 main grid. Both plates on vss, so LVS drops them on both sides.
 xdummy0   vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
 xdummy1   vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
 xdummy2   vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
 xdummy3   vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
-
-* ----------------------------------------------------------------------------
-* wire loads, estimated
-* ----------------------------------------------------------------------------
-
-* top plate routing over the main array, about 2% of its 2.2 pF
-cwire_top     top     vss  40f
-* bridge node Cpb, compact routing shielded to vss
-cwire_bridge  bridge  vss  1.5f
-
-* Bottom plates: 3% of the plate to substrate (the kit model has none) plus
-* 1 fF of routing.
-cwire_seg0    seg0    vss  5f
-cwire_seg1    seg1    vss  5f
-cwire_seg2    seg2    vss  5f
-cwire_seg3    seg3    vss  5f
-cwire_seg4    seg4    vss  5f
-cwire_seg5    seg5    vss  5f
-cwire_seg6    seg6    vss  5f
-cwire_seg7    seg7    vss  5f
-cwire_seg8    seg8    vss  5f
-cwire_seg9    seg9    vss  5f
-cwire_seg10   seg10   vss  5f
-cwire_seg11   seg11   vss  5f
-cwire_seg12   seg12   vss  5f
-cwire_seg13   seg13   vss  5f
-cwire_seg14   seg14   vss  5f
-cwire_b5      b5      vss  3f
-cwire_b4      b4      vss  2f
-cwire_sub3    sub3    vss  9f
-cwire_sub2    sub2    vss  5f
-cwire_sub1    sub1    vss  3f
-cwire_sub0    sub0    vss  2f
+xdummy4   vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy5   vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy6   vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy7   vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy8   vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy9   vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy10  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy11  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy12  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy13  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy14  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy15  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy16  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy17  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy18  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy19  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy20  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy21  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy22  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy23  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy24  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy25  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy26  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy27  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy28  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy29  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy30  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy31  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy32  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy33  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy34  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy35  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy36  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy37  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy38  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy39  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy40  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy41  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy42  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy43  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy44  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy45  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy46  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy47  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy48  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy49  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy50  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy51  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy52  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy53  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy54  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy55  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy56  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy57  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy58  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+xdummy59  vss     vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=4
 
 .ends dac_array
