@@ -7,10 +7,10 @@ import sys
 from pathlib import Path
 
 from durable_segments.cli import environment, report
-from durable_segments.dac import bit_weight_lsb, full_scale_lsb, sub_weight_lsb
+from durable_segments.dac import (NOMINAL_LSB, bit_weights, full_scale_lsb,
+                                  sub_weight_lsb, weight_excess_lsb)
 
-LEVEL_NAMES = ("code0", "code1", "code15", "code16", "code32", "code64",
-               "code1023", "return")
+LEVEL_NAMES = ("code0", *(f"on_{name}" for name in NOMINAL_LSB), "code15", "code1023", "return")
 
 
 def read_levels(path):
@@ -42,15 +42,15 @@ def read_levels(path):
 
 
 def figures(levels):
-    v0, v1, v1023 = levels["code0"], levels["code1"], levels["code1023"]
+    v0, v1, v1023 = levels["code0"], levels["on_sub0"], levels["code1023"]
     lsb = full_scale_lsb(v0, v1, v1023)
-    lines = [
-        ("sub_weight_lsb",     sub_weight_lsb(v0, v1, levels["code15"], v1023)),
-        ("b4_weight_lsb",      bit_weight_lsb(v0, levels["code16"], v1, v1023)),
-        ("b5_weight_lsb",      bit_weight_lsb(v0, levels["code32"], v1, v1023)),
-        ("segment_weight_lsb", bit_weight_lsb(v0, levels["code64"], v1, v1023)),
-        ("lsb_mv",             lsb * 1e3),
-        ("top_drift_lsb",      (levels["return"] - v0) / lsb),
+    weights = bit_weights(levels)
+    lines = [("sub_weight_lsb", sub_weight_lsb(v0, v1, levels["code15"], v1023))]
+    lines += [(f"{name}_weight_lsb", weight) for name, weight in weights.items()]
+    lines += [
+        ("weight_excess_lsb", weight_excess_lsb(weights)),
+        ("lsb_mv",            lsb * 1e3),
+        ("top_drift_lsb",     (levels["return"] - v0) / lsb),
     ]
     return "".join(f"{name} = {value:.6g}\n" for name, value in lines)
 
