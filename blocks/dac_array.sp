@@ -8,6 +8,8 @@
 * The kit model sizes a MIM cap as (w + 0.15 um) x (l + 0.15 um) at nominal,
 * so the 4 x 4 um unit is 34.4 fF at tt, 40.2 fF at cap high, 29.3 fF at cap
 * low. Every unit is its own instance so that each draws its own mismatch.
+* This netlist is the LVS reference of the drawn array. The benches simulate
+* the array's extraction, so no wire load is estimated here.
 
 * ----------------------------------------------------------------------------
 * main array, top plates on top
@@ -141,8 +143,9 @@ xsub0_0   bridge  sub0    sky130_fd_pr__cap_mim_m3_1  w=4  l=4
 
 * Ct = Cu - Cpb with the extracted Cpb of 8.59 fF (B to vss and substrate,
 * mostly the fringe of the met4 B teeth and strap, and Cb's bottom plate):
-* 34.64 - 8.59 = 26.05 fF, l = 2.99. Cpb does not follow the MIM corners,
-* which moves the sub-DAC weight by 0.03 LSB at cap high and low.
+* 34.64 - 8.59 = 26.05 fF, l = 2.99. Cpb does not follow the MIM corners.
+* The extracted DAC bench gives a sub-DAC weight of 15.986, 15.992 and
+* 15.993 LSB at tt, ss_cold and ff_hot.
 xterm     bridge  vss     sky130_fd_pr__cap_mim_m3_1  w=4  l=2.99
 
 * ----------------------------------------------------------------------------

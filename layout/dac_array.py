@@ -50,7 +50,9 @@ GRID          = 0.005
 # its top-plate tooth. Each unit's bottom plate has its own met3 wire down a
 # channel to the bus below the array, and each top plate a short met4 tap to a
 # tooth in the next gap, so the T and B wiring never crosses a bottom-plate
-# wire and covers only the edge of a capm.
+# wire and covers only the edge of a capm. Magic extracts met4 over a capm as
+# coupling to the bottom plate beneath, so every unit, Cb and Ct gets the
+# same short tap, which adds about 0.2 fF to each.
 
 # The main columns pair up about their teeth, so the gaps read the same from
 # either end and the 8 x 8 main grid is point-symmetric about its centre.
@@ -72,8 +74,8 @@ RING_BOTTOM  = -1
 RING_TOP     = TOP_ROW + 1
 ROWS         = range(RING_BOTTOM, RING_TOP + 1)
 
-# Sub-DAC, Cb and Ct, top row first (rows 7 to 2 of s0, s1, s2). Each sub
-# bit and Ct is centred on the block.
+# Sub-DAC, Cb and Ct, top row first (rows 7 to 2 of s0, s1, s2). Every sub
+# bit is spread over the rows about the middle of the block.
 SUB_MAP = [
     ("bridge", "sub3", "sub3"),
     ("sub3",   "sub2", "sub3"),
@@ -144,7 +146,7 @@ def cells():
         placed[("ring_left", row)] = ("dummy", "vss")
         placed[("ring_right", row)] = ("dummy", "vss")
 
-    xs, _, ys = floorplan(placed)
+    xs, ys = floorplan(placed)
     for (column, row), net in main_assignment(xs, ys).items():
         if net == "inner_dummy":
             placed[(f"m{column}", row)] = ("inner_dummy", "vss")
@@ -160,8 +162,8 @@ def wired_rows(placed, column):
 
 
 def floorplan(placed):
-    """x of each column's capm left edge, gap kinds, and y of each row."""
-    xs, gaps = {}, {}
+    """x of each column's capm left edge and y of each row."""
+    xs = {}
     x = 0.0
     for index, (name, stub, tooth) in enumerate(COLUMNS):
         xs[name] = snap(x)
@@ -171,20 +173,17 @@ def floorplan(placed):
         tracks = (len(wired_rows(placed, name)) if stub == "right" else 0) + \
                  (len(wired_rows(placed, right)) if right_stub == "left" else 0)
         if tracks:
-            gap = math.ceil((2 * KEEPOUT + 2 * WIRE / 2 + (tracks - 1) * TRACK) * 10 - 1e-9) / 10
-            gaps[name] = "channel"
+            gap = math.ceil((2 * KEEPOUT + WIRE + (tracks - 1) * TRACK) * 10 - 1e-9) / 10
         elif tooth == "right" or right_tooth == "left":
             gap = TOOTH_GAP
-            gaps[name] = "tooth"
         else:
             gap = ROW_GAP
-            gaps[name] = None
         x += UNIT + gap
     ys, y = {}, 0.0
     for row in ROWS:
         ys[row] = snap(y)
         y += UNIT + (TOP_GAP if row == TOP_ROW else ROW_GAP)
-    return xs, gaps, ys
+    return xs, ys
 
 
 # ----------------------------------------------------------------------------
@@ -219,9 +218,8 @@ class Drawing:
 
 
 def draw(placed):
-    xs, gaps, ys = floorplan(placed)
+    xs, ys = floorplan(placed)
     drawing = Drawing()
-    column_index = {name: index for index, (name, _, _) in enumerate(COLUMNS)}
     sides = {name: (stub, tooth) for name, stub, tooth in COLUMNS}
 
     def tooth_x(column):
