@@ -41,3 +41,50 @@ Netlist variants of the same tt run, each simulated once outside the repository 
 The fix puts each comparator gate on its own 0.46 pF MIM capacitor behind 40 kOhm of poly, on both inputs, so that both see the same kick during the decision.
 The kick seen on T 0.3 ns after the edge fell to 0.1 mV, and the decisions of all nine conversions were consistent with one threshold. The adc bench then gave code_error_lsb = 0.441 at tt and 0.424 to 0.569 over the five mismatch samples (`signoff sim signoff/adc.toml adc --corner tt`).
 The extra capacitance lowers the top-plate LSB from 1.15 mV to 0.95 mV, so the comparator bench's overdrive became 0.45 mV.
+
+5. Drawn array not in common centroid
+-------------------------------------
+
+The first drawing placed the 63 main units in nine columns with the routing channels and top-plate teeth in alternate gaps.
+The gaps were not point-symmetric about the array's centre (a column 39.4 um left of centre was mirrored by one 30.5 um right), so the segment pairs did not share a centroid.
+The main array is now an 8 x 8 grid of column pairs around the teeth, every segment has a near and a far mirrored pair, b5 takes the next-nearest pair, and b4 the centre position with a dummy at its mirror.
+
+6. Extraction counts met4 over a MIM as plate coupling
+------------------------------------------------------
+
+Magic extracts met4 that crosses a capm as coupling to the met3 plate below it.
+A top-plate strap run across the units would have added to the weight of every plate it crossed, and a B wire over a sub unit adds to that bit.
+The top-plate and bridge wiring now stay off the capms except for one identical short tap on every unit, which adds 0.195 fF to each, and Cb is sized with the unit's extracted capacitance (34.45 + 0.195 fF).
+
+7. Sub-DAC weight of 15.80 LSB on the first extraction
+------------------------------------------------------
+
+The first extraction gave the bridge node 8.58 fF to ground, mostly met4 fringe of the B teeth and strap and the bottom plate of Cb, against the 1.5 fF estimated for the schematic.
+With Ct still at Cu - 1.5 fF, the dac bench read sub_weight_lsb = 15.80 at tt on the extracted array.
+Ct is now Cu - Cpb, l = 2.99 um (26.07 fF at tt), and the bench reads 15.986 at tt, 15.992 at ss_cold and 15.993 at ff_hot (`signoff run signoff/dac_array.toml`, extracted).
+
+8. Measures named after nodes
+-----------------------------
+
+The first 21-weight dac bench named its level measures after the plates (b5, seg0), and `v(b5)` then resolved to the scalar, so the settling measures failed with "out of interval".
+The levels are now named on_NAME.
+
+9. Reset error printed as exactly zero
+--------------------------------------
+
+The first reset bench printed the error of T at the end of the tracking window, which lay below ngspice's tolerance and printed exactly 0, a figure that cannot be told from a run that did nothing.
+The block benches now print settling times from the logic edge to the last entry into the 0.1 LSB band, and fail when the node has left the band at the end of the window.
+
+10. Delay table generator stopped on a model check
+--------------------------------------------------
+
+Run with plain ngspice start-up settings, the comparator's input pair at ss and -40 C stopped the run with "Pclm is not positive".
+tables/make_delays.py now writes the kit's start-up settings (ngbehavior=hsa, ng_nomodcheck) beside its decks, as signoff does.
+The table then corrected two timing claims in the driver's comments: a 4-unit segment settles in 83 ns rising at ss_cold, not 61 ns.
+
+11. Top plate below ground at the driver enable edge
+----------------------------------------------------
+
+With the input at vref, T falls to -0.106 V for about 3 ns at ss_cold when the drivers are enabled for the MSB trial (-0.041 V at tt, -0.097 V at ff with 1.9 V and -40 C).
+The NMOS drivers pulling 31 units to vss turn on before the PMOS drivers of the other 32 units hold their plates, so those plates and T follow down.
+The dip is far below a junction's turn-on and settling is unaffected, so it is printed as top_min_v by the driver bench and gated by no row. It is not mended.
