@@ -4,8 +4,8 @@
 
 .subckt comparator inp inm clk outp outn vdd vss
 
-* clk high evaluates, clk low precharges every inner node to vdd. inp above
-* inm pulls latch_p low and sets outp.
+* clk high evaluates, clk low precharges every inner node to vdd, the tail
+* included. inp above inm pulls latch_p low and sets outp.
 
 * ----------------------------------------------------------------------------
 * input isolation
@@ -15,8 +15,8 @@
 * driver resistance, so its size at the decision followed the code and moved
 * the threshold by 8 mV over the range. Each gate now sits on its own 0.46 pF
 * behind 40 kOhm, so both sides see the same kick during the decision. The
-* 18 ns time constant settles within a half clock period, and kT/C on the two
-* capacitors is 0.13 mV rms at the input.
+* 18 ns time constant settles within a half clock period. The kT/C of the two
+* capacitors (0.12 mV rms at tt) is about half the estimated noise.
 xiso_rp inp     gate_p  vss  sky130_fd_pr__res_high_po_0p35  l=44
 xiso_rn inm     gate_n  vss  sky130_fd_pr__res_high_po_0p35  l=44
 xiso_cp gate_p  vss          sky130_fd_pr__cap_mim_m3_1      w=15  l=15
@@ -25,25 +25,42 @@ xiso_cn gate_n  vss          sky130_fd_pr__cap_mim_m3_1      w=15  l=15
 * ----------------------------------------------------------------------------
 * input pair
 * ----------------------------------------------------------------------------
-* With the gates at vcm = 0.9 V and the tail near 0.25 V the pair starts near
-* gm/ID = 19 (tables/gmid_nfet_01v8.csv, L = 0.5 um). The 3 um2 of gate per
-* device is set by the 5 mV offset budget.
-xin_p   int_p   gate_p  tail  vss  sky130_fd_pr__nfet_01v8  w=6     l=0.5   nf=4
-+       ad=0.87    as=1.305   pd=4.16  ps=6.24
-xin_n   int_n   gate_n  tail  vss  sky130_fd_pr__nfet_01v8  w=6     l=0.5   nf=4
-+       ad=0.87    as=1.305   pd=4.16  ps=6.24
+* 12 um2 of gate per device for a trip point sigma of 1.9 mV over 30 tt
+* mismatch samples, so that four sigma fits the calibration ramp's 10 mV
+* over-range (3 um2 gave about 3.6 mV). 10 uA per side is 0.44 uA/um, near
+* gm/ID = 20 (tables/gmid_nfet_01v8.csv, L = 0.5 um), for low noise.
+xin_p   int_p   gate_p  tail  vss  sky130_fd_pr__nfet_01v8  w=24    l=0.5   nf=4
++       ad=3.48    as=5.22    pd=13.16 ps=19.74
+xin_n   int_n   gate_n  tail  vss  sky130_fd_pr__nfet_01v8  w=24    l=0.5   nf=4
++       ad=3.48    as=5.22    pd=13.16 ps=19.74
 
 * tail
-* Twice the current of one input device in strong inversion, so the pair
-* and not the tail sets the integration time.
-xtail   tail    clk   vss   vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  nf=2
-+       ad=0.29    as=0.58    pd=1.58  ps=3.16
+* Long, so that it sets the 21 uA of a decision and the pair sits in weak
+* inversion. A decision at 0.5 LSB still takes only 17 ns at ss_cold.
+xtail   tail    clk   vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=1     nf=1
++       ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+
+* tail precharge
+* A floating tail recharged through the pair while clk was low, to 0.53 V
+* after 625 ns and 0.69 V after a long precharge, and the charge it drew
+* from the gates came out of the floating T but not out of vcm, so later
+* decisions of a conversion tripped lower than the first. Pulled to vdd,
+* the tail starts every decision from one state.
+xpre_t  tail    clk   vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1
++       ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+
+* integration capacitors
+* The pair's noise averages over the time it takes to pull these nodes down
+* to the latch's threshold. 76 fF each makes that 5.2 ns at ff_hot, which
+* holds the estimated noise there to 0.20 LSB rms with the network's.
+xint_cp int_p   vss          sky130_fd_pr__cap_mim_m3_1      w=6   l=6
+xint_cn int_n   vss          sky130_fd_pr__cap_mim_m3_1      w=6   l=6
 
 * ----------------------------------------------------------------------------
 * cross-coupled latch
 * ----------------------------------------------------------------------------
 * Near-minimum devices keep the precharged capacitance, and so the energy of
-* a decision, small. Regeneration still takes about 1 ns at ss_cold.
+* a decision, small.
 xlat_np latch_p latch_n int_p vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  nf=1
 +       ad=0.29    as=0.29    pd=2.58  ps=2.58
 xlat_nn latch_n latch_p int_n vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  nf=1
