@@ -17,9 +17,10 @@ comparator input-referred noise, an estimate from .noise
 * from 10 Hz (a 0.1 s record) to 10 GHz.
 *
 * network  Precharge point (clock low, T floating on the array), output
-*          across the two gates. Both 40 kOhm resistors with their 0.46 pF
-*          and the array in series on the T side, so the full kT/C of the
-*          network enters, as its 18 ns is far longer than T.
+*          across the two gates: both 40 kOhm resistors with their 0.46 pF,
+*          and the array in series on the T side. The weight passes nearly
+*          all of this kT/C noise, as the network's time constant (18 ns
+*          nominal) is longer than T at every corner.
 * pair     Integration point: clock high, gates at vcm, tail current as in
 *          a decision, integration nodes held 0.1 to 0.2 V below vdd by two
 *          kit PMOS loads that are off in every other run. Only the input
