@@ -53,6 +53,10 @@ xpre_t  tail    clk   vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1
 * The pair's noise averages over the time it takes to pull these nodes down
 * to the latch's threshold. 76 fF each makes that 5.2 ns at ff_hot, which
 * holds the estimated noise there to 0.20 LSB rms with the network's.
+* Simulation hazard: the slow ramp lets the time step grow before the latch
+* regenerates, and at ngspice's default reltol the long gear steps can hold
+* the latch at its balanced point (21 uA) for a whole clock phase. Benches
+* that decide sub-mV inputs need reltol=1e-4 or tighter.
 xint_cp int_p   vss          sky130_fd_pr__cap_mim_m3_1      w=6   l=6
 xint_cn int_n   vss          sky130_fd_pr__cap_mim_m3_1      w=6   l=6
 
