@@ -8,6 +8,10 @@ whole-ADC conversion of nine DC inputs, default decoding
 .include blocks/sar_analog.sp
 .include benches/converter.sp
 
+* At the default reltol the long gear steps of the comparator's slow
+* integration can hold its latch balanced for a whole clock phase.
+.option reltol=1e-4
+
 * ----------------------------------------------------------------------------
 * Input: 5% to 95% of vref, one step per 20 us frame
 * ----------------------------------------------------------------------------

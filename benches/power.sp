@@ -8,6 +8,10 @@ analog power of the converter at 50 kS/s
 .include blocks/sar_analog.sp
 .include benches/converter.sp
 
+* At the default reltol the long gear steps of the comparator's slow
+* integration can hold its latch balanced for a whole clock phase.
+.option reltol=1e-4
+
 * ----------------------------------------------------------------------------
 * input: 20% to 80% of vref, one step per frame
 * ----------------------------------------------------------------------------
