@@ -88,3 +88,39 @@ The table then corrected two timing claims in the driver's comments: a 4-unit se
 With the input at vref, T falls to -0.106 V for about 3 ns at ss_cold when the drivers are enabled for the MSB trial (-0.041 V at tt, -0.097 V at ff with 1.9 V and -40 C).
 The NMOS drivers pulling 31 units to vss turn on before the PMOS drivers of the other 32 units hold their plates, so those plates and T follow down.
 The dip is far below a junction's turn-on and settling is unaffected, so it is printed as top_min_v by the driver bench and gated by no row. It is not mended.
+
+12. Comparator noise near 0.5 LSB
+---------------------------------
+
+The first-cut StrongARM integrated for about 0.1 ns in strong inversion, which by hand gives about 0.5 LSB rms of input-referred noise, twice the 0.25 LSB budget, before the 0.12 mV of kT/C from the input network.
+The tail is now a long device (0.42/1) that sets about 21 uA per decision, the pair (24/0.5, 12 um2 each) runs near gm/ID = 20, and each integration node carries 76 fF of MIM capacitance, so the pair's noise averages over 5 ns or more.
+The estimate is then 0.189 LSB rms at tt, 0.146 at ss_cold and 0.200 at ff_hot (`signoff sim signoff/adc.toml comparator_noise --corner C --samples 0`, schematic comparator on the extracted array).
+A decision at 0.5 LSB now takes 17 ns at ss_cold, against the 50 ns limit, and the comparator draws about 0.37 uW more.
+
+13. Trip-point sigma of 3.6 mV
+------------------------------
+
+With 3 um2 of gate per input device, the trip point's sigma over 30 fixed-seed samples at tt was about 3.6 mV, so four sigma exceeded the calibration ramp's 10 mV over-range.
+The pair is now 12 um2 per device, and the sigma is 1.90 mV (`signoff sim signoff/adc.toml comparator_trip --corner tt`, schematic).
+The larger gates lower the top-plate LSB by 0.7%.
+
+14. Comparator bench tolerance
+------------------------------
+
+With the floating top plate, a 20 ns step limit and reltol = 1e-4, identical decisions in the new comparator bench tripped up to 1.8 mV apart.
+The comparator benches now run at reltol = 1e-5 and trtol = 1.
+
+15. Bench switch left charge on the comparator gates
+----------------------------------------------------
+
+Setting the bench's top plate through the converter's reset switch left the channel charge returned by the input pair (+70 mV on the gates) undrained at ss_cold, which read as a false 0.9 mV offset of the later decisions of a burst.
+The bench now sets T through its own kit transmission gate, four times wider, which opens 300 ns before each clock edge.
+The offset of decisions 2 to 10 against the first is then zero within the 1.95 uV search step at all three corners (first cut with a floating tail: -23 uV at tt).
+
+16. Wrong decisions at the default tolerance
+--------------------------------------------
+
+With the slower comparator, the whole-ADC bench at the default reltol failed its conversions as inconsistent (a 0 at 2.19 mV above a 1 at -1.76 mV), and the power bench read 2.44 uW on vdd.
+During the slow integration the time step grew, and the long gear steps held the latch at its balanced point, drawing 21 uA, for a whole clock phase.
+The adc and power benches now set reltol = 1e-4, and the comparator's netlist notes the hazard.
+Neutralising capacitors of 9 fF from each gate to the clock were tried and cut the movement of T during a decision three to five times, but did not cure this, so they were not kept.
