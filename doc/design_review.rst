@@ -61,12 +61,12 @@ A finding whose part is not built yet says so, and its part stands in signoff/pe
      - A 5 mV comparator offset hides the end codes from a ramp that starts at 0 V.
      - can block trim_yield
      - The ramp runs from 10 mV below zero to 10 mV above full scale, and the model draws the offset over 5 mV either side.
-     - Not built yet (calibration bench).
+     - The comparator_offset row holds the trip point's sigma within 2.5 mV, so four sigma fits the over-range. The calibration bench is not built yet.
    * - R10
      - The sampler and vcm reset barely conduct at ss_cold.
      - degrades settling
      - Low-threshold transmission gates in the sampler and the top-plate reset, sized from tables/switch_*.csv.
-     - The ADC bench at ss_cold, whose conversion of 1.005 V is recorded in the README.
+     - The ADC bench at ss_cold, whose conversion of 1.005 V is recorded in the README, the sampler_settling and reset_settling rows at every corner, and the crossing runs (crossings/results.md).
    * - R11
      - CI time was never counted.
      - degrades margin
@@ -75,8 +75,8 @@ A finding whose part is not built yet says so, and its part stands in signoff/pe
    * - R12
      - T-B coupling had no budget.
      - can block sub_dac_weight
-     - Cu of 34 fF, Cb to be reduced by the extracted coupling, B shielded.
-     - Not built yet (drawn and extracted array).
+     - Cu of 34 fF, Cb less the extracted T-B coupling, Ct = Cu less the extracted bridge-node parasitic, B kept in its own block beside a vss dummy column.
+     - sub_dac_weight on the extracted array at every corner, in signoff/dac_array.toml and signoff/adc.toml.
    * - R13
      - Trim yield was judged on a noisy confirming record.
      - degrades trim_yield
@@ -99,4 +99,55 @@ The second review worked cases through the architecture and the specification wi
    * - 1
      - The drawn main array is judged only by the sub-DAC weight. A 3 fF coupling from the b5 wire to T makes b5 weigh 33.5 LSB while the sub-DAC row still reads 15.98, and reassignment cannot correct b5 or b4.
      - Once the array is drawn, the whole-ADC linearity bench uses its extracted netlist, and the DAC bench checks all 21 extracted bottom-plate weights against their nominal ratios.
-     - Not built yet. The schematic DAC bench prints the b4, b5 and segment weights (16.00, 32.00 and 64.00 LSB at tt), and the case stands in signoff/pending.
+     - Closed. The whole-ADC benches simulate the extracted array, and the dac bench prints all 21 extracted weights. The bottom_plate_weights row holds the worst excess within 0.125 LSB at every corner, and the planted layout fault (a sub3 unit on the sub2 plate) fails it at 1.00 LSB.
+
+3. Findings on the first cut
+----------------------------
+
+The first cut was reviewed from its whole-ADC waveforms, two variants of the tt run and hand analysis of the netlists.
+The table below keeps each finding with its fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Trapezoidal integration rang point to point on the floating top plate (0.45 mV pk-pk in hold) and on vcm behind 100 Ohm.
+     - degrades agreement
+     - Every simulation of both configurations uses gear ([spice] options).
+     - `make integration` runs the adc bench under trap and gear side by side, with the CPU times in the README.
+   * - C2
+     - The residue window's tolerance fell to 0.0101 LSB, and a residue of -1.0322 LSB failed the whole bench.
+     - blocks linearity_typical
+     - The tolerance has a floor of 0.25 LSB, the comparator's noise budget, in durable_segments/measure.py.
+     - tests/test_measure.py: a residue 0.03 LSB outside a 0.01 LSB half bracket passes, both sides, and the planted wrong decision still fails with a wide and a narrow bracket.
+   * - C3
+     - The threshold taken at the middle of its bracket biased every code error, and a true 1.00 LSB printed 0.85.
+     - degrades linearity rows and agreement
+     - The code error is evaluated at both ends of the bracket and the larger worst error is printed.
+     - tests/test_measure.py: the known-answer case prints its true 1.00 LSB, and the former case prints 1.20 and 0.50 at its two ends.
+   * - C4
+     - The floating comparator tail recharged through the pair and took charge from the floating T, so decisions 2 to 10 saw -49 to -91 uV more than the first.
+     - degrades agreement
+     - The tail is pulled to vdd while clk is low.
+     - The comparator bench sets T as a floating node on the drawn array before each decision and prints the offset of decisions 2 to 10 against the first (zero within 2 uV at every corner).
+   * - C5
+     - The input network's kT/C alone took 30 to 41% of the noise budget, with the StrongARM's own noise estimated at 0.25 to 0.5 LSB.
+     - degrades the noise budget and sndr
+     - Pair in weak inversion behind a long tail, 76 fF on each integration node.
+     - The comparator_noise row, an estimate from .noise with the network included, within 0.25 LSB rms at every corner.
+   * - C6
+     - A trip-point sigma of 3.9 mV put three sigma beyond the 10 mV over-range of the calibration ramp.
+     - degrades trim yield
+     - Input devices of 12 um2 each.
+     - The comparator_offset row, sigma over 30 fixed-seed samples at tt within 2.5 mV.
+   * - C7
+     - Driver settling and comparator regeneration were claimed without a generated table.
+     - degrades the sizing record
+     - tables/make_delays.py writes tables/delay_driver.csv and tables/delay_comparator.csv from the blocks' netlists at each corner, cited at the devices.
+     - `make delays`. The table corrected the driver's comment (83 ns, not 61 ns, for a 4-unit segment rising at ss_cold).
