@@ -9,8 +9,9 @@ whole-ADC conversion of nine DC inputs, default decoding
 .include benches/converter.sp
 
 * At the default reltol the long gear steps of the comparator's slow
-* integration can hold its latch balanced for a whole clock phase.
-.option reltol=1e-4
+* integration can hold its latch balanced for a whole clock phase, and at
+* reltol=1e-4 two ss_cold decisions 65 uV apart went against each other.
+.option reltol=1e-5 trtol=1
 
 * ----------------------------------------------------------------------------
 * Input: 5% to 95% of vref, one step per 20 us frame
