@@ -10,7 +10,7 @@ comparator decision time against overdrive
 .include @CELLS@
 .include @ROOT@/blocks/comparator.sp
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-5 trtol=1
 
 .param overdrive = 0
 .param trip      = 0

@@ -25,7 +25,9 @@ CELLS = PDK / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 
 DRIVER_UNITS = ["1", "2", "4"]
 DRIVER_EDGES = ["rise", "fall"]
-OVERDRIVES_MV = ["0.1", "0.2", "0.45", "1", "2", "5", "10", "50"]
+# Below 0.2 mV the trip point found from single decisions after start-up
+# differs from that of a running burst by more than the overdrive.
+OVERDRIVES_MV = ["0.2", "0.45", "1", "2", "5", "10", "50"]
 POLARITIES = ["positive", "negative"]
 
 # nf is read as in the kit's own ngspice start-up file
