@@ -36,7 +36,8 @@ xin_n   int_n   gate_n  tail  vss  sky130_fd_pr__nfet_01v8  w=24    l=0.5   nf=4
 
 * tail
 * Long, so that it sets the 21 uA of a decision and the pair sits in weak
-* inversion. A decision at 0.5 LSB still takes only 17 ns at ss_cold.
+* inversion. A decision at 0.45 mV still takes only 17 ns at ss_cold
+* (tables/delay_comparator.csv).
 xtail   tail    clk   vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=1     nf=1
 +       ad=0.1218  as=0.1218  pd=1.42  ps=1.42
 

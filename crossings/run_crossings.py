@@ -18,13 +18,14 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "crossings/crossings.toml"
 OUTPUT = ROOT / "crossings" / "results.md"
 
-# bench, and the figures shown beside its rows
+# bench, and the figures shown beside its rows (signoff shortens a long line
+# of figures, so the dac bench is shown by its rows alone)
 BENCHES = {
     "sampler":      ["end_error_lsb"],
     "reset_switch": ["top_settle_ns", "bridge_settle_ns"],
     "driver":       ["top_min_v", "top_max_v"],
     "comparator":   ["trip_mv", "burst_offset_lsb"],
-    "dac":          ["weight_excess_lsb", "lsb_mv", "settle_rise_ns", "settle_fall_ns"],
+    "dac":          [],
 }
 
 ROW = re.compile(r"^row (\S+), ([^:]+): (.*)$")
@@ -79,7 +80,7 @@ def read_run(bench, corner, returncode, output):
                 name, _, value = pair.partition("=")
                 if name in BENCHES[bench]:
                     figures[name] = value
-    shown = ", ".join(f"{name} = {figures.get(name, 'not printed')}" for name in BENCHES[bench])
+    shown = ", ".join(f"{name} = {figures.get(name, 'not printed')}" for name in BENCHES[bench]) or "none"
     if not rows:
         last = output.strip().splitlines()[-1] if output.strip() else "no output"
         rows.append(("(none)", "run failed", f"exit {returncode}: {last}"))
