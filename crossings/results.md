@@ -44,18 +44,18 @@ The results are given in the table below.
 | comparator | ff_cold_high | comparator_resolution | met on the schematic | 9.462 ns (at most 50) | trip_mv = 0.66309, burst_offset_lsb = 0 |
 | comparator | ss_cold_rc_low | comparator_resolution | met on the schematic | 14.536 ns (at most 50) | trip_mv = 1.0264, burst_offset_lsb = 0 |
 | comparator | ff_hot_rc_high | comparator_resolution | met on the schematic | 12.39 ns (at most 50) | trip_mv = 0.25684, burst_offset_lsb = 0 |
-| dac | ss_cold_low | sub_dac_weight | met on the schematic | 15.9662 LSB (at least 15.7, at most 16.3) | weight_excess_lsb = not printed, lsb_mv = not printed, settle_rise_ns = 83.12, settle_fall_ns = 4.49 and 25 more |
-| dac | ss_cold_low | bottom_plate_weights | met on the schematic | 0.0846208 LSB (at most 0.125) | weight_excess_lsb = not printed, lsb_mv = not printed, settle_rise_ns = 83.12, settle_fall_ns = 4.49 and 25 more |
-| dac | ss_hot_low | sub_dac_weight | met on the schematic | 15.9668 LSB (at least 15.7, at most 16.3) | weight_excess_lsb = not printed, lsb_mv = not printed, settle_rise_ns = 57.38, settle_fall_ns = 6.25 and 25 more |
-| dac | ss_hot_low | bottom_plate_weights | met on the schematic | 0.07762 LSB (at most 0.125) | weight_excess_lsb = not printed, lsb_mv = not printed, settle_rise_ns = 57.38, settle_fall_ns = 6.25 and 25 more |
-| dac | ff_hot_low | sub_dac_weight | met on the schematic | 15.9695 LSB (at least 15.7, at most 16.3) | weight_excess_lsb = not printed, lsb_mv = not printed, settle_rise_ns = 46.48, settle_fall_ns = 4.17 and 25 more |
-| dac | ff_hot_low | bottom_plate_weights | met on the schematic | 0.0733282 LSB (at most 0.125) | weight_excess_lsb = not printed, lsb_mv = not printed, settle_rise_ns = 46.48, settle_fall_ns = 4.17 and 25 more |
-| dac | ff_cold_high | sub_dac_weight | met on the schematic | 15.9691 LSB (at least 15.7, at most 16.3) | weight_excess_lsb = not printed, lsb_mv = not printed, settle_rise_ns = 57.75, settle_fall_ns = 2.93 and 25 more |
-| dac | ff_cold_high | bottom_plate_weights | met on the schematic | 0.0813173 LSB (at most 0.125) | weight_excess_lsb = not printed, lsb_mv = not printed, settle_rise_ns = 57.75, settle_fall_ns = 2.93 and 25 more |
-| dac | ss_cold_rc_low | sub_dac_weight | met on the schematic | 15.9489 LSB (at least 15.7, at most 16.3) | weight_excess_lsb = not printed, lsb_mv = not printed, settle_rise_ns = 71.04, settle_fall_ns = 4.24 and 25 more |
-| dac | ss_cold_rc_low | bottom_plate_weights | met on the schematic | 0.0971096 LSB (at most 0.125) | weight_excess_lsb = not printed, lsb_mv = not printed, settle_rise_ns = 71.04, settle_fall_ns = 4.24 and 25 more |
-| dac | ff_hot_rc_high | sub_dac_weight | met on the schematic | 15.9793 LSB (at least 15.7, at most 16.3) | weight_excess_lsb = not printed, lsb_mv = not printed, settle_rise_ns = 54.91, settle_fall_ns = 3.94 and 25 more |
-| dac | ff_hot_rc_high | bottom_plate_weights | met on the schematic | 0.0657765 LSB (at most 0.125) | weight_excess_lsb = not printed, lsb_mv = not printed, settle_rise_ns = 54.91, settle_fall_ns = 3.94 and 25 more |
+| dac | ss_cold_low | sub_dac_weight | met on the schematic | 15.9662 LSB (at least 15.7, at most 16.3) | none |
+| dac | ss_cold_low | bottom_plate_weights | met on the schematic | 0.0846208 LSB (at most 0.125) | none |
+| dac | ss_hot_low | sub_dac_weight | met on the schematic | 15.9668 LSB (at least 15.7, at most 16.3) | none |
+| dac | ss_hot_low | bottom_plate_weights | met on the schematic | 0.07762 LSB (at most 0.125) | none |
+| dac | ff_hot_low | sub_dac_weight | met on the schematic | 15.9695 LSB (at least 15.7, at most 16.3) | none |
+| dac | ff_hot_low | bottom_plate_weights | met on the schematic | 0.0733282 LSB (at most 0.125) | none |
+| dac | ff_cold_high | sub_dac_weight | met on the schematic | 15.9691 LSB (at least 15.7, at most 16.3) | none |
+| dac | ff_cold_high | bottom_plate_weights | met on the schematic | 0.0813173 LSB (at most 0.125) | none |
+| dac | ss_cold_rc_low | sub_dac_weight | met on the schematic | 15.9489 LSB (at least 15.7, at most 16.3) | none |
+| dac | ss_cold_rc_low | bottom_plate_weights | met on the schematic | 0.0971096 LSB (at most 0.125) | none |
+| dac | ff_hot_rc_high | sub_dac_weight | met on the schematic | 15.9793 LSB (at least 15.7, at most 16.3) | none |
+| dac | ff_hot_rc_high | bottom_plate_weights | met on the schematic | 0.0657765 LSB (at most 0.125) | none |
 
 ## Failures
 
