@@ -5,7 +5,8 @@ The input is sampled on the bottom plates of a split MIM capacitor DAC while the
 The top four bits drive fifteen 4-unit segments through a thermometer decoder which, in normal mode, is rotation-symmetric about mid-scale and takes each physical segment's position from fifteen 4-bit remap pins.
 A production tester identifies each segment capacitor's error from one INL record taken in test mode and then reprograms the pins, so that the segments are reassigned without trimming any capacitor.
 
-The analog blocks are SPICE subcircuits on the SKY130 PDK, sized from gm/ID and switch tables generated in ngspice (tables/).
+The analog blocks are SPICE subcircuits on the SKY130 PDK, sized from gm/ID, switch and delay tables generated in ngspice (tables/).
+The DAC array is drawn by a short gdstk script, and every bench simulates its extracted netlist.
 The SAR control is synthesisable SystemVerilog and runs in ngspice's d_cosim (Icarus) during whole-converter simulation, with kit standard cells between its outputs and the drivers.
 
 ## 1 Block diagram
@@ -28,54 +29,118 @@ The blocks are listed in the table below.
 | Block | File | Content |
 |---|---|---|
 | Sampler | blocks/sampler.sp | Low-threshold transmission gate, one for each of the 17 main bottom plates |
-| DAC array | blocks/dac_array.sp | 85 units of cap_mim_m3_1 4 x 4 um (34.4 fF at tt), each its own instance, bridge Cb = 16/15 Cu, Ct = Cu less an estimated 1.5 fF bridge parasitic, dummies |
+| DAC array | blocks/dac_array.sp, layout/dac_array.py | 85 units of cap_mim_m3_1 4 x 4 um (34.4 fF at tt), each its own instance, Cb = 16/15 Cu less the extracted T-B coupling, Ct = Cu less the extracted bridge-node parasitic, 60 dummies on vss |
 | Driver | blocks/driver.sp | Stacked inverter from vref to vss with enable, tristate while tracking on the main plates |
-| Comparator | blocks/comparator.sp | StrongARM with NMOS input pair, each gate on 0.46 pF behind 40 kOhm, buffered NAND SR latch |
+| Comparator | blocks/comparator.sp | StrongARM with a precharged tail and an NMOS pair in weak inversion, 76 fF on each integration node, each gate on 0.46 pF behind 40 kOhm, buffered NAND SR latch |
 | Reset switch | blocks/reset_switch.sp | Low-threshold transmission gate from T to vcm, NMOS from B to vss |
 | Connecting level | blocks/sar_analog.sp | The blocks above, with kit inverters and buffers on every logic input |
 | SAR control | rtl/sar_control.sv | 16-cycle frame, SAR register, segment decoder, remap check |
 
-## 2 Results
+## 2 Layout
 
-Every figure below comes from the schematic with estimated wire loads, since no block is drawn yet.
-Each was printed by the whole sign-off run `signoff run signoff/adc.toml`, whose decks, logs and tables are in build/signoff/adc/spec/.
-The table gives each row of the specification with its figure or the reason it stands in signoff/pending.
+The DAC array is drawn by layout/dac_array.py, which writes build/gds/dac_array.gds (`make layout`). The picture below is made by layout/plot_layout.py (`make layout_png`).
+
+![DAC array layout](doc/layout.png)
+
+The 63 main units form an 8 x 8 grid of column pairs in common centroid about the centre.
+Every segment has a near and a far mirrored pair of units, b5 takes the next-nearest pair and b4 the centre, with a dummy at its mirror.
+Each bottom plate has its own straight met3 run down a channel to a met4 bus, where the port is labelled.
+The top plates reach T through one identical short met4 tap each, so T never crosses a bottom-plate wire.
+The sub-DAC, Cb and Ct sit beside the main array behind a column of dummies, and a ring of dummies on vss surrounds both.
+The array measures 11,862 um2.
+
+The extraction (Magic, capacitance only, `signoff extract signoff/dac_array.toml dac_array`) gives the figures in the table below, from which Ct and Cb were sized in both the script and the schematic.
+
+| Quantity | Extracted | Use |
+|---|---|---|
+| Bridge node to ground, Cpb | 8.58 fF | Ct = Cu - Cpb, drawn l = 2.99 um (26.07 fF at tt) |
+| T-B coupling | 0.212 fF | Cb = 16/15 Cu less the coupling, drawn l = 4.275 um (36.73 fF at tt) |
+| Tap coupling of each unit | 0.195 fF | counted in Cu for Cb and Ct |
+| T to ground | 23.9 fF | |
+| T to the main bottom plates | 12.9 fF | |
+
+The first extraction, with Ct set for an estimated Cpb of 1.5 fF, gave a sub-DAC weight of 15.80 LSB at tt (doc/design_notes.rst, note 7).
+`signoff run signoff/dac_array.toml` finds no DRC error in KLayout's deck or Magic's full rules, and LVS matches.
+
+## 3 Results
+
+Each figure below was printed by the whole sign-off run `signoff run signoff/adc.toml` (decks, logs and tables in build/signoff/adc/spec/), except those of the sub-DAC weight on the array alone, which come from `signoff run signoff/dac_array.toml`.
+Every transistor figure comes from the schematic blocks with the extracted DAC array.
+The table gives each row of the specification, and each row of the project's own, with its figure or the reason it stands in signoff/pending.
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
-| linearity_typical | at most 1.0 LSB, five mismatch samples at tt | 0.424 to 0.569 LSB | schematic, adc bench, tt, samples 1 to 5 |
-| linearity_corners | at most 2.5 LSB at every corner | 0.441 (tt), 0.424 (ss_cold), 0.413 (ff_hot) | schematic, adc bench, tt, ss_cold and ff_hot |
-| comparator_resolution | at most 50 ns at ss_cold | 1.548 ns | schematic, comparator bench, ss_cold |
-| sub_dac_weight | 15.7 to 16.3 LSB | 15.984 (tt), 15.968 (ss_cold), 16.013 (ff_hot) | schematic, dac bench; the row is for the extracted array, which is not drawn yet (pending) |
-| power | at most 6 uW at tt | analog 0.211 uW, total pending | schematic, power bench, tt; the logic's share needs the OpenROAD flow, which is not built yet (pending) |
+| linearity_typical | at most 1.0 LSB, five mismatch samples at tt | 0.529 to 0.623 LSB | extracted array, adc bench, tt, samples 1 to 5 |
+| linearity_corners | at most 2.5 LSB at every corner | 0.469 (tt), 0.501 (ss_cold), 0.464 (ff_hot) LSB | extracted array, adc bench, tt, ss_cold and ff_hot |
+| comparator_resolution | at most 50 ns at ss_cold | 17.07 ns | schematic comparator on the extracted array, comparator bench, ss_cold |
+| sub_dac_weight (adc) | 15.7 to 16.3 LSB | 15.969 (tt), 15.976 (ss_cold), 15.953 (ff_hot) LSB | extracted array, dac bench, tt, ss_cold and ff_hot |
+| sub_dac_weight (dac_array) | 15.7 to 16.3 LSB | 15.969 (tt), 15.976 (ss_cold), 15.953 (ff_hot) LSB, with zero DRC errors and an LVS match | extracted array, dac bench in signoff/dac_array.toml |
+| power | at most 6 uW at tt | analog 0.623 uW, total pending | extracted array, power bench, tt. The logic's share needs the OpenROAD flow, which is not built yet (pending) |
+| bottom_plate_weights (project) | at most 0.125 LSB | 0.079 (tt), 0.074 (ss_cold), 0.086 (ff_hot) LSB | extracted array, dac bench, every corner |
+| comparator_noise (project) | at most 0.25 LSB rms | 0.187 (tt), 0.145 (ss_cold), 0.198 (ff_hot) LSB rms | estimate from .noise, comparator_noise bench, every corner |
+| comparator_offset (project) | sigma at most 2.5 mV | 2.41 mV | comparator_trip bench, 30 fixed-seed samples at tt |
+| sampler_settling (project) | at most 6250 ns | 303 (tt), 698 (ss_cold), 218 (ff_hot) ns | sampler bench, every corner |
+| reset_settling (project) | at most 6250 ns | 270 (tt), 753 (ss_cold), 181 (ff_hot) ns | reset_switch bench, every corner |
+| driver_settling (project) | at most 625 ns | 84.5 (tt), 121.3 (ss_cold), 62.5 (ff_hot) ns | driver bench, every corner |
 | identification, trim_yield, sndr | | pending | model and tester not built yet |
 | agreement | at most 0.5 LSB | pending | model not built yet |
 | logic_bench, logic_reset | no failures | pending | logic bench and reset test not built yet |
 | route_violations and the four slack rows | | pending | OpenROAD flow not built yet |
 
-At ss_cold the conversion of 1.005 V, the input nearest 1.0 V, gave code 844 with a code error of 0.196 LSB, the same code as at tt (adc bench, ss_cold, schematic). Settling was not measured separately.
-One whole-ADC run (178 us of transient at a 10 ns step limit) took 201 s of ngspice analysis time on one thread at tt, and 164 to 233 s over all eight adc runs of the sign-off (`rusage time` in each run's log). The whole specification check took 268 s on this machine.
+The limit of bottom_plate_weights is half of the 0.25 LSB that the code-error budget gives to capacitor mismatch and bridge error, the other half being left to the random mismatch of the units.
+The block rows start each block from its worst state and load it with the drawn array and the other blocks of the converter core.
+The comparator bench sets T as a floating node on the drawn array before each decision, and prints the offset of decisions 2 to 10 of a burst against the first after a long precharge. It is zero within the 2 uV search step at every corner.
+The noise figure is an estimate, because ngspice has no periodic noise analysis. The deck takes the input network's kT/C at the precharge point and the pair's noise at a frozen integration point, weighted by the decision's averaging window.
+
+The code error compares each integer output code with the line through the two end conversions, each refined by its end-of-conversion residue.
+The comparator threshold is known only to lie between the closest trials decided either way, and an error in it moves every code error by the same amount, so the error is evaluated at both ends of that bracket and the larger worst error is printed.
+A residue more than 0.25 LSB outside the window around the threshold (or half the bracket, where that is wider) fails the bench as a wrong decision. The floor is the comparator's noise budget, within which a decision can go either way without being wrong.
+
+At ss_cold the conversion of 1.005 V, the input nearest 1.0 V, gave code 844, the same code as at tt, and no code error at ss_cold exceeded 0.501 LSB (adc bench, ss_cold, extracted array).
 
 signoff/pending lists every row not met and every part of the specification not built yet, with its reason.
 
-The DAC array is not drawn yet.
-Once it is, the whole-ADC linearity bench must simulate its extracted netlist, and the DAC bench must check all 21 extracted bottom-plate weights (15 segments, b5, b4 and the four sub-DAC bits) against their nominal ratios and fail on an excess.
-A coupling of 3 fF from the b5 wire to T would otherwise make b5 weigh 33.5 LSB while the sub-DAC row still reads 15.98, and segment reassignment cannot correct b5 or b4.
+## 4 Simulation settings
 
-## 3 Use
+Every simulation of both configurations uses gear integration, because trapezoidal integration rang point to point on the floating top plate (0.45 mV pk-pk in the hold cycle) and on vcm behind its 100 Ohm.
+`make integration` runs the adc bench at tt with each method side by side. On the final design one run took 301.0 s of ngspice analysis time with gear and 235.8 s with trap, a ratio of 1.28, and the code error was 0.469 and 0.469 LSB. On the first cut, at the default tolerance, the two took 88.1 s and 83.1 s (ratio 1.06).
 
-Two commands set up and check the design from a clone with the PDK in $PDK_ROOT:
+The whole-ADC bench runs at reltol = 1e-5 with trtol = 1, and the comparator benches do too.
+At looser tolerance the long time steps of the comparator's slow integration held its latch balanced for a whole clock phase, and at reltol = 1e-4 two ss_cold decisions 65 uV apart went against each other (doc/design_notes.rst, notes 14 and 16).
+One whole-ADC run (178 us of transient at a 10 ns step limit) took 360 to 382 s of ngspice analysis time on one thread over the eight adc runs of one whole sign-off, in which two more simulations shared the eight cores (`rusage time` in each run's log).
+
+## 5 Corners and mismatch
+
+The configurations run every row at tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, resistors and capacitors high) and ff_hot (1.9 V, 85 C, resistors and capacitors low).
+linearity_typical keeps its five fixed-seed mismatch samples at tt, and comparator_offset has thirty.
+The kit's MIM mismatch (0.47% over the square root of the area in um2, about 0.11% per unit) is drawn per instance, and is about a tenth of the 1% unit sigma that the calibration rows of the model draw.
+
+Each block's shortest bench was also run once, outside CI, at the crossings that the ranges allow: ss at -40 C and at 85 C with 1.7 V, ff at 85 C with 1.7 V and at -40 C with 1.9 V, ss at 1.7 V and -40 C with resistors and capacitors low, and ff at 1.9 V and 85 C with them high.
+`make crossings` runs them from crossings/crossings.toml, which is kept outside signoff/ so that CI does not run it, and writes crossings/results.md.
+Every row was met at every crossing (crossings/results.md, from `make crossings` on the final design, schematic blocks with the extracted array).
+At the driver enable edge T falls below ground by up to 0.1 V for about 3 ns at -40 C, which the driver bench prints as top_min_v and no row gates (doc/design_notes.rst, note 11).
+
+## 6 Use
+
+The commands below set up and check the design from a clone with the PDK in $PDK_ROOT.
 
 ```
-make adc     # builds the logic for d_cosim and runs the whole ADC at typical
-make test    # builds the logic and runs the tests of the measurement code
+make adc          # builds the logic and the layout and runs the whole ADC at typical
+make test         # builds the logic and the layout and runs the tests of the measurement code
+make signoff      # both sign-off configurations, as CI runs them
+make delays       # regenerates tables/delay_*.csv from the blocks' netlists
+make crossings    # block benches at the crossing corners, into crossings/results.md
+make integration  # the adc bench under gear and trap side by side
 ```
 
-`make signoff` runs the whole sign-off, as CI does in `.ci/run`.
+Python needs numpy, pytest and gdstk, which `.ci/run` installs.
 
-## 4 Sign-off
+## 7 Sign-off
 
-The project needs the `signoff` tool, which judges every row of the specification in signoff/adc.toml and the locked limits it includes.
+The project needs the `signoff` tool, which judges every row of the specification in signoff/adc.toml and signoff/dac_array.toml and the locked limits they include.
 The last line of a run gives the verdict.
 Only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed stands in signoff/pending, which is the state of this first cut.
+SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+CI runs `make test` and then both configurations whole. @CI_TIME@
+
+Two planted faults are checked by every run of signoff/adc.toml. tests/faults/comparator_long_tail.patch draws the comparator's tail at 10 um instead of 1 um, and fails comparator_resolution at 104.6 ns at ss_cold. tests/faults/sub3_unit_on_sub2.patch puts one sub3 unit of the drawn array on the sub2 plate, and fails bottom_plate_weights at 1.00 to 1.01 LSB. Both figures were printed by `signoff run -v signoff/adc.toml --only faults`.
