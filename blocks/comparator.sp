@@ -25,7 +25,7 @@ xiso_cn gate_n  vss          sky130_fd_pr__cap_mim_m3_1      w=15  l=15
 * ----------------------------------------------------------------------------
 * input pair
 * ----------------------------------------------------------------------------
-* 12 um2 of gate per device for a trip point sigma of 1.9 mV over 30 tt
+* 12 um2 of gate per device for a trip point sigma of 2.4 mV over 30 tt
 * mismatch samples, so that four sigma fits the calibration ramp's 10 mV
 * over-range (3 um2 gave about 3.6 mV). 10 uA per side is 0.44 uA/um, near
 * gm/ID = 20 (tables/gmid_nfet_01v8.csv, L = 0.5 um), for low noise.

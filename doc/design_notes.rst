@@ -101,7 +101,7 @@ A decision at 0.5 LSB now takes 17 ns at ss_cold, against the 50 ns limit, and t
 ------------------------------
 
 With 3 um2 of gate per input device, the trip point's sigma over 30 fixed-seed samples at tt was about 3.6 mV, so four sigma exceeded the calibration ramp's 10 mV over-range.
-The pair is now 12 um2 per device, and the sigma is 1.90 mV (`signoff sim signoff/adc.toml comparator_trip --corner tt`, schematic).
+The pair is now 12 um2 per device, and the same command (`signoff sim signoff/adc.toml comparator_trip --corner tt`) gave a sigma of 1.90 mV with the schematic array and 2.41 mV with the drawn array, within the 2.5 mV of the comparator_offset row.
 The larger gates lower the top-plate LSB by 0.7%.
 
 14. Comparator bench tolerance
