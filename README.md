@@ -107,7 +107,7 @@ Every simulation of both configurations uses gear integration, because trapezoid
 
 The whole-ADC bench runs at reltol = 1e-5 with trtol = 1, and the comparator benches do too.
 At looser tolerance the long time steps of the comparator's slow integration held its latch balanced for a whole clock phase, and at reltol = 1e-4 two ss_cold decisions 65 uV apart went against each other (doc/design_notes.rst, notes 14 and 16).
-One whole-ADC run (178 us of transient at a 10 ns step limit) took 360 to 382 s of ngspice analysis time on one thread over the eight adc runs of one whole sign-off, in which two more simulations shared the eight cores (`rusage time` in each run's log).
+One whole-ADC run (178 us of transient at a 10 ns step limit) took 285 to 296 s of ngspice analysis time on one thread over the eight adc runs of the CI run below (`rusage time` in each run's log).
 
 ## 5 Corners and mismatch
 
@@ -141,6 +141,6 @@ The project needs the `signoff` tool, which judges every row of the specificatio
 The last line of a run gives the verdict.
 Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in signoff/pending.
-CI runs `make test` and then both configurations whole. @CI_TIME@
+CI runs `make test` and then both configurations whole. In a fresh clone with an empty HOME on this machine (8 cores), `.ci/run` took 505 s: 468 s for signoff/adc.toml (SIGNOFF OPEN, every failure in signoff/pending) and 32 s for signoff/dac_array.toml (SIGNOFF PASS). Its figures equal those in section 3.
 
 Two planted faults are checked by every run of signoff/adc.toml. tests/faults/comparator_long_tail.patch draws the comparator's tail at 10 um instead of 1 um, and fails comparator_resolution at 104.6 ns at ss_cold. tests/faults/sub3_unit_on_sub2.patch puts one sub3 unit of the drawn array on the sub2 plate, and fails bottom_plate_weights at 1.00 to 1.01 LSB. Both figures were printed by `signoff run -v signoff/adc.toml --only faults`.
