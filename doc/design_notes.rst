@@ -122,5 +122,6 @@ The offset of decisions 2 to 10 against the first is then zero within the 1.95 u
 
 With the slower comparator, the whole-ADC bench at the default reltol failed its conversions as inconsistent (a 0 at 2.19 mV above a 1 at -1.76 mV), and the power bench read 2.44 uW on vdd.
 During the slow integration the time step grew, and the long gear steps held the latch at its balanced point, drawing 21 uA, for a whole clock phase.
-The adc and power benches now set reltol = 1e-4, and the comparator's netlist notes the hazard.
+The power bench now sets reltol = 1e-4, and the comparator's netlist notes the hazard.
+At reltol = 1e-4 the whole sign-off still refused the ss_cold conversion, because two decisions 65 uV apart went against each other, so the adc bench runs at reltol = 1e-5 with trtol = 1. Its ss_cold decisions are then consistent, and a run takes about 1.6 times the CPU time (276 s against 175 s at tt).
 Neutralising capacitors of 9 fF from each gate to the clock were tried and cut the movement of T during a decision three to five times, but did not cure this, so they were not kept.
