@@ -57,10 +57,16 @@ class Evaluation:
 class Result:
     conversions: list
     lsb_t: float
-    bracket: tuple
     tolerance: float
-    ends: tuple
-    chosen: Evaluation
+    ends: tuple         # evaluations at the low and high end of the bracket
+
+    @property
+    def bracket(self):
+        return tuple(end.theta for end in self.ends)
+
+    @property
+    def chosen(self):
+        return max(self.ends, key=lambda end: end.largest)
 
     @property
     def code_error_lsb(self):
@@ -73,10 +79,6 @@ class Result:
     @property
     def theta(self):
         return self.chosen.theta
-
-    @property
-    def rho(self):
-        return self.chosen.rho
 
     @property
     def refined(self):
@@ -248,10 +250,9 @@ def measure(wave, vdd, expected=INPUTS):
 
     # An error in the threshold moves both refined endpoints and so every
     # code error by the same amount, so each end of the bracket is tried and
-    # the larger worst error is kept.
+    # the larger worst error is kept (Result.chosen).
     ends = (evaluate(records, low, lsb_t), evaluate(records, high, lsb_t))
-    chosen = max(ends, key=lambda end: end.largest)
-    return Result(records, lsb_t, (low, high), tolerance, ends, chosen)
+    return Result(records, lsb_t, tolerance, ends)
 
 
 def measure_file(path, vdd, expected=INPUTS):
