@@ -81,6 +81,8 @@ The block benches now print settling times from the logic edge to the last entry
 Run with plain ngspice start-up settings, the comparator's input pair at ss and -40 C stopped the run with "Pclm is not positive".
 tables/make_delays.py now writes the kit's start-up settings (ngbehavior=hsa, ng_nomodcheck) beside its decks, as signoff does.
 The table then corrected two timing claims in the driver's comments: a 4-unit segment settles in 83 ns rising at ss_cold, not 61 ns.
+After the comparator was redesigned (notes 12 and 13), its table failed at 0.1 mV overdrive at tt: every decision of the burst went one way, because the trip point found from single decisions after start-up (0.168 mV) differs from that of a running burst by more than 0.1 mV.
+The table now starts at 0.2 mV, and its deck runs at reltol = 1e-5 with trtol = 1 as the comparator benches do.
 
 11. Top plate below ground at the driver enable edge
 ----------------------------------------------------
