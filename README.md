@@ -141,6 +141,6 @@ The project needs the `signoff` tool, which judges every row of the specificatio
 The last line of a run gives the verdict.
 Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in signoff/pending.
-CI runs `make test` and then both configurations whole. In a fresh clone with an empty HOME on this machine (8 cores), `.ci/run` took 505 s: 468 s for signoff/adc.toml (SIGNOFF OPEN, every failure in signoff/pending) and 32 s for signoff/dac_array.toml (SIGNOFF PASS). Its figures equal those in section 3.
+CI runs `make test` and then both configurations whole. In a fresh clone with an empty HOME on this machine (8 cores), `.ci/run` took 505 s: 472 s for signoff/adc.toml (SIGNOFF OPEN, every failure in signoff/pending) and 28 s for signoff/dac_array.toml (SIGNOFF PASS). Its figures equal those in section 3.
 
 Two planted faults are checked by every run of signoff/adc.toml. tests/faults/comparator_long_tail.patch draws the comparator's tail at 10 um instead of 1 um, and fails comparator_resolution at 104.6 ns at ss_cold. tests/faults/sub3_unit_on_sub2.patch puts one sub3 unit of the drawn array on the sub2 plate, and fails bottom_plate_weights at 1.00 to 1.01 LSB. Both figures were printed by `signoff run -v signoff/adc.toml --only faults`.
