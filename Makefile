@@ -22,6 +22,35 @@ $(BUILD):
 	mkdir -p $@
 
 # ----------------------------------------------------------------------------
+# real-number model in Verilator
+# ----------------------------------------------------------------------------
+
+MODEL_SOURCES := model/adc_model.sv rtl/sar_control.sv model/harness.cpp model/parameters.cpp \
+                 model/parameters.h
+VERILATOR     := verilator -Wall -O3 --build -j 2 -CFLAGS "-O2 -std=c++17 -I$(CURDIR)/model"
+
+all: $(BUILD)/model/adc_model
+
+model: $(BUILD)/model/adc_model
+
+$(BUILD)/model/adc_model: $(MODEL_SOURCES)
+	mkdir -p $(BUILD)/model
+	$(VERILATOR) --cc --exe --top-module adc_model -Mdir $(BUILD)/model/obj -o ../adc_model \
+	    $(filter-out %.h,$^) > $(BUILD)/model.log
+
+# self-checking logic bench around the model
+all: $(BUILD)/logic_bench/logic_bench
+
+logic_bench: $(BUILD)/logic_bench/logic_bench
+
+$(BUILD)/logic_bench/logic_bench: benches/logic_bench.sv $(MODEL_SOURCES)
+	mkdir -p $(BUILD)/logic_bench
+	verilator --binary --timing -O3 -j 2 -CFLAGS "-O2 -std=c++17 -I$(CURDIR)/model" \
+	    --top-module logic_bench -Mdir $(BUILD)/logic_bench/obj -o ../logic_bench \
+	    benches/logic_bench.sv model/adc_model.sv rtl/sar_control.sv model/parameters.cpp \
+	    > $(BUILD)/logic_bench.log
+
+# ----------------------------------------------------------------------------
 # drawn DAC array
 # ----------------------------------------------------------------------------
 # doc/layout.png is committed; remake it with `make layout_png` after a change.
@@ -85,4 +114,4 @@ crossings: all
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all layout layout_png tables delays test signoff adc integration crossings clean
+.PHONY: all model logic_bench layout layout_png tables delays test signoff adc integration crossings clean
