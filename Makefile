@@ -111,7 +111,14 @@ integration: all
 crossings: all
 	$(PYTHON) crossings/run_crossings.py
 
+# ----------------------------------------------------------------------------
+# whole ADC in test mode on transistors (outside CI, result in the README)
+# ----------------------------------------------------------------------------
+
+test_mode: all
+	signoff sim test_mode/test_mode.toml adc_test_mode --corner tt --samples 0
+
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all model logic_bench layout layout_png tables delays test signoff adc integration crossings clean
+.PHONY: all model logic_bench layout layout_png tables delays test signoff adc integration crossings test_mode clean

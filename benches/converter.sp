@@ -32,18 +32,24 @@ vrst    rst_s   0       pwl(0 {vdd} 0.2u {vdd} 0.201u 0 2.8u 0 2.801u {vdd})
 rrst    rst_s   rst_in  1k
 xrst    rst_in  vss vss vbench vbench  rst_n  sky130_fd_sc_hd__buf_1
 
+* static test-mode pin
+vtest   test_s  0       {test_mode*vdd}
+rtest   test_s  test_in 1k
+xtest   test_in vss vss vbench vbench  test_mode  sky130_fd_sc_hd__buf_1
+
 * ----------------------------------------------------------------------------
 * SAR control in d_cosim
 * ----------------------------------------------------------------------------
-* Test mode and all remap pins are held low (normal mode, pins unprogrammed).
+* test_mode follows the deck's parameter of that name through a kit buffer,
+* and every remap pin is held low (unprogrammed).
 .model to_logic    adc_bridge  in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model from_logic  dac_bridge  out_low=0 out_high={vdd} out_undef={vdd/2}
 +                  input_load=1f t_rise=200p t_fall=200p
 .model sar_logic   d_cosim  simulation="ivlng" sim_args=["$ROOT/build/sar_control.vvp"]
 
-abr_in  [clk rst_n comp vss] [d_clk d_rst_n d_comp d_low]  to_logic
+abr_in  [clk rst_n comp vss test_mode] [d_clk d_rst_n d_comp d_low d_test_mode]  to_logic
 
-alogic  [d_clk d_rst_n d_low d_comp
+alogic  [d_clk d_rst_n d_test_mode d_comp
 +        d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low
 +        d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low
 +        d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low

@@ -6,6 +6,9 @@ analog power of the converter at 50 kS/s
 
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include blocks/sar_analog.sp
+
+* normal mode, remap pins unprogrammed
+.param test_mode = 0
 .include benches/converter.sp
 
 * At the default reltol the long gear steps of the comparator's slow
