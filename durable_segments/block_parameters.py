@@ -316,7 +316,8 @@ def produce():
                                             environment("SIGNOFF_NETLIST"), environment("PDK_ROOT"))
     seconds = time.monotonic() - start
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
-    write(target, parameters, [f"model parameters at corner {corner}, from block simulations",
+    write(target, parameters, [f"model parameters at corner {corner}, written by "
+                               "durable_segments.block_parameters from block simulations",
                                *notes, NOISE_LABEL, f"simulated in {seconds:.0f} s"])
     print(f"block_parameters: {target} written in {seconds:.0f} s", file=sys.stderr)
     lines = [f"{name} = {parameters[name]:.10g}" for name in NAMES]
