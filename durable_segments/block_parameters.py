@@ -5,14 +5,13 @@
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from durable_segments.cli import environment, report
-from durable_segments.power_bench import expand
+from durable_segments import spice
 
 ROOT     = Path(__file__).resolve().parents[1]
 BENCHES  = ROOT / "benches"
@@ -21,13 +20,6 @@ PARALLEL = 2
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-ERROR  = re.compile(r"^(Error|Warning from checkvalid)", re.M)
-
-START_UP = """set num_threads=1
-set ngbehavior=hsa
-set ng_nomodcheck
-set numdgt=10
-"""
 
 NOISE_LABEL = ("comparator_noise is an estimate from .noise at frozen operating points, "
                "as ngspice has no periodic noise analysis")
@@ -162,11 +154,7 @@ def array_view(netlist):
 
 
 def deck(name, header, netlist, pdk_root, values=None):
-    title, *body = expand(BENCHES / DECKS[name][0], pdk_root)
-    lines = [title, f".include {header}", f".include {netlist}"]
-    if values:
-        lines.append(".param " + " ".join(f"{key}={value}" for key, value in values.items()))
-    return "\n".join([*lines, *body]) + "\n"
+    return spice.deck(BENCHES / DECKS[name][0], header, netlist, pdk_root, values)
 
 
 # ----------------------------------------------------------------------------
@@ -175,19 +163,11 @@ def deck(name, header, netlist, pdk_root, values=None):
 
 def run(folder, name, text):
     """Run one deck in folder and return the figures that it must print."""
-    deck_file = folder / f"parameters_{name}_run.sp"
     log_file = folder / f"parameters_{name}_run.log"
-    deck_file.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck_file.name], cwd=folder, capture_output=True,
-                            text=True, env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
-    output = result.stdout + result.stderr
-    log_file.write_text(output)
-    if result.returncode != 0:
-        raise ParameterError(f"ngspice exited with {result.returncode} on {name}, see {log_file}")
-    error = ERROR.search(output)
-    if error:
-        line = output[error.start():].splitlines()[0]
-        raise ParameterError(f"{name}: {line.strip()}, see {log_file}")
+    try:
+        output = spice.run(folder, f"parameters_{name}_run", text)
+    except spice.SpiceError as error:
+        raise ParameterError(str(error)) from error
     printed = {}
     for line in output.splitlines():
         match = FIGURE.match(line.strip())
@@ -296,7 +276,6 @@ def simulate_with_notes(folder, header, netlist, pdk_root):
     vref = header_parameter(header, "vref")
     vcm = header_parameter(header, "vcm")
     sizes = lone_sizes(netlist)
-    (folder / ".spiceinit").write_text(START_UP)
     texts = {name: deck(name, header, netlist, pdk_root, sizes if name == "array" else None)
              for name in DECKS}
     parameters, notes = derive(run_all(folder, texts), vref, vcm)

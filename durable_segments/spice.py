@@ -13,7 +13,10 @@ STD_CELLS = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 START_UP = """set num_threads=1
 set ngbehavior=hsa
 set ng_nomodcheck
+set numdgt=10
 """
+
+ERROR = re.compile(r"^(Error|Warning from checkvalid)", re.M)
 
 
 class SpiceError(ValueError):
@@ -38,11 +41,15 @@ def expand(path, pdk_root):
     return lines
 
 
-def deck(path, header, netlist, pdk_root):
-    """A bench deck with signoff's header (models, corner, options) and the
-    configured netlists of the leaf blocks after its title line."""
+def deck(path, header, netlist, pdk_root, values=None):
+    """A bench deck with signoff's header (models, corner, options), the
+    configured netlists of the leaf blocks and any parameter values after its
+    title line."""
     title, *body = expand(path, pdk_root)
-    return "\n".join([title, f".include {header}", f".include {netlist}", *body]) + "\n"
+    lines = [title, f".include {header}", f".include {netlist}"]
+    if values:
+        lines.append(".param " + " ".join(f"{key}={value}" for key, value in values.items()))
+    return "\n".join([*lines, *body]) + "\n"
 
 
 # ----------------------------------------------------------------------------
@@ -50,17 +57,21 @@ def deck(path, header, netlist, pdk_root):
 # ----------------------------------------------------------------------------
 
 def run(folder, name, text):
-    """Run one deck in batch mode on one thread; return its standard output."""
+    """Run one deck in batch mode on one thread; return what it printed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(text)
+    deck_file = folder / f"{name}.sp"
+    log_file = folder / f"{name}.log"
+    deck_file.write_text(text)
     (folder / ".spiceinit").write_text(START_UP)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
+    result = subprocess.run(["ngspice", "-b", deck_file.name], cwd=folder, capture_output=True,
                             text=True, env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    output = result.stdout + result.stderr
+    log_file.write_text(output)
     if result.returncode != 0:
-        raise SpiceError(f"ngspice exited with {result.returncode}, see {folder}/{name}.log")
-    for line in result.stdout.splitlines():
-        if re.match(r"^\s*Error\b", line):
-            raise SpiceError(f"ngspice: {line.strip()}, see {folder}/{name}.log")
-    return result.stdout
+        raise SpiceError(f"ngspice exited with {result.returncode} on {name}, see {log_file}")
+    error = ERROR.search(output)
+    if error:
+        line = output[error.start():].splitlines()[0]
+        raise SpiceError(f"{name}: {line.strip()}, see {log_file}")
+    return output
