@@ -127,3 +127,26 @@ During the slow integration the time step grew, and the long gear steps held the
 The power bench now sets reltol = 1e-4, and the comparator's netlist notes the hazard.
 At reltol = 1e-4 the whole sign-off still refused the ss_cold conversion, because two decisions 65 uV apart went against each other, so the adc bench runs at reltol = 1e-5 with trtol = 1. Its ss_cold decisions are then consistent, and a run takes about 1.6 times the CPU time (276 s against 175 s at tt).
 Neutralising capacitors of 9 fF from each gate to the clock were tried and cut the movement of T during a decision three to five times, but did not cure this, so they were not kept.
+
+17. Parameter decks: ngspice control-language traps
+---------------------------------------------------
+
+The first parameter decks for the model met three traps of ngspice's control language.
+``compose v values 2m -2m 0`` gave zeros, because compose does not read the ``m`` suffix or negative numbers, so the decks build such vectors element by element.
+``>`` and ``<`` inside ``let`` are file redirections, and left stray files named ``0.1`` and ``1e8)``, so comparisons stand only inside ``if`` and ``let`` uses ``gt`` and ``lt``.
+``meas`` prints seven digits, so a step of a few microvolts on a 0.9 V node was cut to 0.1 uV steps. T is now read against the vcm source.
+
+18. The charge of one decision was lost in numerical error
+----------------------------------------------------------
+
+At reltol = 1e-6 the step of the floating T across one decision read 0.2 to 0.8 uV from numerical error alone.
+It settles at 0.05 uV from reltol = 1e-8 onward, so benches/parameters_comparator.sp runs at 1e-8 (about 45 s).
+An ``option reltol`` inside ``.control`` is lost at ``reset``, so the value is set on the deck's ``.option`` line.
+The gate that sets T in that deck puts -0.37 mV onto T when it opens, so the trip point is taken from T's own level in the last run, not from the level source.
+
+19. Reset held low from time zero left the SAR register at zero in the model
+-----------------------------------------------------------------------------
+
+The first model runs started with rst_n low at time zero, and the first conversion of 0.06 V read 512 with every segment off during the MSB trial.
+The SAR register resets on the falling edge of rst_n, and its clock is gated off in reset, so with no edge it kept Verilator's initial zero.
+The model's harness now starts with rst_n high and drops it after time zero, as the transistor benches do. The same hazard is what the Icarus reset test covers.
