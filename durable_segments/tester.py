@@ -12,6 +12,7 @@ import numpy as np
 from durable_segments.inl import (CODES, SEGMENTS, Record, inl_from_histogram, inl_from_levels,
                                   ramp, read_record, write_record)
 from durable_segments.model import BITS, Model, ModelError, Setting
+from durable_segments.block_parameters import read as read_parameters
 
 RAISE      = 1e-3       # relative raise of one plate for its column
 MODEL_RANK = 20         # 21 switched plate weights, less the gain taken out by the endpoint line
@@ -35,22 +36,6 @@ class RemapError(TesterError):
 # ----------------------------------------------------------------------------
 # Parameters
 # ----------------------------------------------------------------------------
-
-def read_parameters(path):
-    parameters = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
-        line = line.split("#", 1)[0].strip()
-        if not line:
-            continue
-        name, equals, value = (field.strip() for field in line.partition("="))
-        try:
-            if not equals or not name or name in parameters:
-                raise ValueError
-            parameters[name] = float(value)
-        except ValueError:
-            raise TesterError(f"{path}:{number}: not a new 'name = value' line") from None
-    return parameters
-
 
 def plate_names(parameters, plate):
     """Parameter names that make up one plate."""
