@@ -50,6 +50,21 @@ delays:
 	$(PYTHON) tables/make_delays.py
 
 # ----------------------------------------------------------------------------
+# OpenROAD flow of the logic
+# ----------------------------------------------------------------------------
+# Synthesis to routing in build/flow, then the gate-level activity run and the
+# power report at typical (about 5 minutes).
+
+FLOW_POWER := $(BUILD)/flow/reports/sky130hd/sar_control/base/6_power_tt.rpt
+
+all: $(FLOW_POWER)
+
+flow: $(FLOW_POWER)
+
+$(FLOW_POWER): rtl/sar_control.sv $(wildcard flow/*) | $(BUILD)
+	flow/run_flow.sh > $(BUILD)/flow.log 2>&1 || { tail -n 40 $(BUILD)/flow.log; exit 1; }
+
+# ----------------------------------------------------------------------------
 # tests and sign-off
 # ----------------------------------------------------------------------------
 
@@ -85,4 +100,4 @@ crossings: all
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all layout layout_png tables delays test signoff adc integration crossings clean
+.PHONY: all layout layout_png tables delays flow test signoff adc integration crossings clean
