@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 from durable_segments.cli import environment, report
+from durable_segments.flow_reports import logic_power_uw
 
 ROOT       = Path(__file__).resolve().parents[1]
 DECK       = ROOT / "benches" / "power.sp"
@@ -76,12 +77,13 @@ def produce():
     folder = Path(environment("SIGNOFF_DIR"))
     text = deck(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
                 environment("PDK_ROOT"))
+    # The logic's share comes from the flow's power report at typical, read
+    # first, so a missing report fails before the transient.
+    logic_uw = logic_power_uw()
     figures = simulate(folder, text)
-
-    # The logic's share comes from the OpenROAD flow's power report, and the
-    # flow is not built yet, so total_uw is not printed.
-    print("power_bench: total_uw needs the flow's power report, not built yet", file=sys.stderr)
-    return "".join(f"{name} = {figures[name]:.6g}\n" for name in ANALOG)
+    figures["logic_uw"] = logic_uw
+    figures["total_uw"] = figures["analog_uw"] + figures["logic_uw"]
+    return "".join(f"{name} = {value:.6g}\n" for name, value in figures.items())
 
 
 def main():
