@@ -127,6 +127,13 @@ crossings: all
 	$(PYTHON) crossings/run_crossings.py
 
 # ----------------------------------------------------------------------------
+# datasheet curves (committed PNGs; needs a whole sign-off run in build/)
+# ----------------------------------------------------------------------------
+
+plots: all
+	$(PYTHON) doc/make_plots.py
+
+# ----------------------------------------------------------------------------
 # whole ADC in test mode on transistors (outside CI, result in the README)
 # ----------------------------------------------------------------------------
 
@@ -136,4 +143,4 @@ test_mode: all
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all model logic_bench layout layout_png tables delays flow test signoff adc integration crossings test_mode clean
+.PHONY: all model logic_bench layout layout_png tables delays flow test signoff adc integration crossings test_mode plots clean

@@ -144,9 +144,19 @@ It settles at 0.05 uV from reltol = 1e-8 onward, so benches/parameters_comparato
 An ``option reltol`` inside ``.control`` is lost at ``reset``, so the value is set on the deck's ``.option`` line.
 The gate that sets T in that deck puts -0.37 mV onto T when it opens, so the trip point is taken from T's own level in the last run, not from the level source.
 
-19. Reset held low from time zero left the SAR register at zero in the model
------------------------------------------------------------------------------
+19. Reset held low from time zero left the SAR register unknown
+---------------------------------------------------------------
 
 The first model runs started with rst_n low at time zero, and the first conversion of 0.06 V read 512 with every segment off during the MSB trial.
-The SAR register resets on the falling edge of rst_n, and its clock is gated off in reset, so with no edge it kept Verilator's initial zero.
-The model's harness now starts with rst_n high and drops it after time zero, as the transistor benches do. The same hazard is what the Icarus reset test covers.
+The Icarus reset test, with rst_n held low from time zero, then found seg, b5, b4 and sub unknown through reset and sub unknown after release (21 outputs).
+The SAR register resets on the falling edge of rst_n, and reset cleared sar_enable, which parks sar_clk high, so with no edge on rst_n the register never took its reset value in simulation.
+Silicon is unaffected, because the flip-flops' reset is level-sensitive.
+sar_enable is now set in reset, so sar_clk follows clk and the register is reset on clock edges. It clears on the first rising edge after release, while clk is high, so sar_clk does not glitch. The gate mapping of sar_clk is unchanged. The reset test then counts no unknown output.
+
+20. OpenROAD flow of the logic
+------------------------------
+
+The clock-tree step crashed (signal 11) while the generated clock of sar_clk sat on the inverter of its OR gate, because the stock flow replaces a clock inverter by copies beside its registers before building the tree, which removes that net. The generated clock now sits on the NOR output, inverted.
+Detailed routing took eleven minutes at 40% utilisation to clear local shorts. At 25% and a placement density of 0.45 it takes about three.
+The default clock tree used clkbuf_16 and the logic drew 3.25 uW, of which 1.82 uW was the clock. With clkbuf_2 as the tree's only buffer the logic draws about 2.1 uW.
+With activity set only on the ports, the registers' outputs had no switching power and only the clock tree's 1.60 uW remained. A gate-level Icarus run of the routed netlist over 32 frames now gives every pin its activity.

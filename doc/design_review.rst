@@ -21,7 +21,7 @@ A finding whose part is not built yet says so, and its part stands in signoff/pe
      - The MSB was decided in the hold cycle, with the sampler still on, so 0.06 V read 512 instead of 50.
      - blocks linearity
      - Cycle 0 holds only, decisions run in cycles 1 to 10, the code is registered in cycle 11 and tracking is cycles 11 to 15 (rtl/sar_control.sv).
-     - The ADC bench at 5% and 95% of vref (codes 50 and 957 at tt). The logic-bench check that comp_clk is never high while the sampler is on is not built yet.
+     - The ADC bench at 5% and 95% of vref (codes 50 and 957 at tt), and the logic bench (benches/logic_bench.sv, row logic_bench), which fails whenever comp_clk rises while the sampler is on, a frame holds the sample for less than half a cycle before its first decision, or a frame takes other than ten decisions.
    * - R2
      - A residue-refined code error cancels a wrong final code.
      - blocks linearity
@@ -31,37 +31,37 @@ A finding whose part is not built yet says so, and its part stands in signoff/pe
      - Test mode leaves the rotation-symmetric decoder and the remap unexercised on transistors.
      - blocks linearity and agreement
      - The transistor rows run normal mode with unprogrammed pins.
-     - The ADC bench itself. The test-mode make target is not built yet.
+     - The ADC bench itself. `make test_mode` runs the same nine inputs in test mode on transistors, and its result is recorded in the README.
    * - R4
      - Integer codes of model and transistors differ at a code edge.
      - blocks agreement
      - Residue-refined values are compared with the model's noise off.
-     - Not built yet (agreement bench and model).
+     - The agreement bench (row agreement) compares refined values with the model's noise off and one threshold for both sides. tests/test_agreement.py holds a known pair, a tie at a code edge (codes 512 and 511, 0.002 LSB apart once refined) and the worst in both orders. At ss_cold the fourth input converted to 391 on transistors and 390 in the model, and the refined values agreed within 0.003 LSB.
    * - R5
      - A sub-DAC weight in units of the sub-LSB always reads 16.
      - blocks sub_dac_weight
      - The LSB is the whole DAC's full-scale step over 1024 (durable_segments/dac.py).
-     - tests/test_dac.py (a doubled sub-DAC reads 31.5). The planted fault with Ct left at one unit is not built yet.
+     - tests/test_dac.py (a doubled sub-DAC reads 31.5). Ct left at one unit cannot serve as the planted fault, because the weight moves only 0.94 LSB per unit of Ct, so the 1.5 fF slip moves it by 0.04 LSB. The planted bridge_one_unit fault (Cb drawn as one unit, about 0.9 LSB of sub-DAC error) is aimed at trim_yield through the model's parameters.
    * - R6
      - A remap that is not a permutation drops 64 codes.
      - degrades trim
      - The logic falls back to the identity map and raises remap_error.
-     - Logic built. The logic-bench cases and the tester test are not built yet.
+     - The logic bench's cases with a repeated position, position 15 and all pins zero, each expecting the identity map and remap_error, beside a reversed and a shuffled map. tests/test_tester.py refuses to write a map with a repeat or position 15, and a pin file that is not a permutation.
    * - R7
      - A normal-mode INL record is identified silently.
      - degrades trim
      - The tester sets the mode itself and refuses a record not taken in test mode.
-     - Not built yet (tester).
+     - tests/test_inl.py: a normal-mode record is refused for identification, and a header without pins is refused.
    * - R8
      - A record with one NaN line parses and writes a map.
      - degrades the refusal test
      - Codes 0 to 1023 once each, finite values, zero endpoint INL and the model's rank are required.
-     - Not built yet (tester).
+     - tests/test_inl.py and tests/test_tester.py, with case files in tests/cases/ written by tests/cases/inl_cases.py: nan, inf, a missing code, a duplicate code, a nonzero endpoint, a garbled line and three truncated files are refused and write no pins. A sensitivity matrix whose rank at the drop differs from the model's rank of 20 is refused.
    * - R9
      - A 5 mV comparator offset hides the end codes from a ramp that starts at 0 V.
      - can block trim_yield
      - The ramp runs from 10 mV below zero to 10 mV above full scale, and the model draws the offset over 5 mV either side.
-     - The comparator_offset row holds the trip point's sigma within 2.5 mV, so four sigma fits the over-range. The calibration bench is not built yet.
+     - The comparator_offset row holds the trip point's sigma within 2.5 mV, so four sigma fits the over-range. The calibration bench draws the offset uniformly over 5 mV either side on top of the corner's own, and a refused record counts against the yield. It printed refused_draws = 0 at every corner.
    * - R10
      - The sampler and vcm reset barely conduct at ss_cold.
      - degrades settling
@@ -81,7 +81,10 @@ A finding whose part is not built yet says so, and its part stands in signoff/pe
      - Trim yield was judged on a noisy confirming record.
      - degrades trim_yield
      - The row judges static INL from the model after reassignment.
-     - Not built yet (calibration bench).
+     - The calibration bench judges each draw by its static INL after reassignment, from transition levels with the comparator noise off. The confirming record's pass rate is printed beside it as confirmed_pct and gates nothing.
+
+The review also noted, without a fix, that the specified two-ended greedy suits plain thermometer decoding, while under the rotation-symmetric decoder only positions 0 to 6 reach the INL one at a time.
+The procedure is built as specified. The calibration bench prints the 90th-percentile peak INL and the yield of a one-ended fill beside it (peak_inl_one_ended_p90, one_ended_yield_pct), which gate nothing.
 
 2. Cases from the second review
 -------------------------------

@@ -63,9 +63,8 @@ class Converter {
     model_->eval();
     model_parameters_check();
 
-    // rst_n falls after time zero, because the logic's asynchronous reset
-    // acts on an edge and the SAR register's clock is gated off in reset.
-    // Two cycles in reset, released with the clock low.
+    // rst_n falls after time zero, as in the transistor benches, and is
+    // held for two cycles, released with the clock low.
     model_->rst_n = 0;
     model_->eval();
     for (int cycle = 0; cycle < 2; ++cycle) half(1), half(0);

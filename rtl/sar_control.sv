@@ -49,10 +49,13 @@ module sar_control (
   logic sar_clk;
   logic code_clk;
 
+  // sar_enable is set in reset, so that sar_clk follows clk and the SAR
+  // register takes its reset value on clock edges even when rst_n has been
+  // low since power-up and never fell. It clears on the first rising edge.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       reset      <= 1'b1;
-      sar_enable <= 1'b0;
+      sar_enable <= 1'b1;
       valid      <= 1'b0;
     end else begin
       reset      <= cycle >= LAST && cycle != 4'd15;
