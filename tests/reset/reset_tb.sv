@@ -93,6 +93,15 @@ module reset_tb;
     repeat (count) @(posedge clk);
   endtask
 
+  // Release between edges, then two whole frames
+  task automatic release_and_convert(string name);
+    #(PERIOD / 4) rst_n = 1'b1;
+    phase = name;
+    valids = 0;
+    cycles(2 * FRAME + 2);
+    if (valids == 0) $fatal(1, "no conversion finished %s", name);
+  endtask
+
   initial begin
     // held from time zero, checked once both clock edges have passed
     phase = "held from time zero";
@@ -101,12 +110,7 @@ module reset_tb;
     checking = 1'b1;
     cycles(3);
 
-    // release between edges, then two whole frames
-    #(PERIOD / 4) rst_n = 1'b1;
-    phase = "after release";
-    valids = 0;
-    cycles(2 * FRAME + 2);
-    if (valids == 0) $fatal(1, "no conversion finished after release");
+    release_and_convert("after release");
 
     // asserted in cycle 5 of a conversion, between edges
     wait (dut.cycle == 4'd5);
@@ -115,11 +119,7 @@ module reset_tb;
     phase = "asserted mid-conversion";
     cycles(3);
 
-    #(PERIOD / 4) rst_n = 1'b1;
-    phase = "after second release";
-    valids = 0;
-    cycles(2 * FRAME + 2);
-    if (valids == 0) $fatal(1, "no conversion finished after the second release");
+    release_and_convert("after second release");
 
     $display("unknown_outputs = %0d", $countones(unknown));
     $finish;

@@ -7,7 +7,10 @@ A production tester identifies each segment capacitor's error from one INL recor
 
 The analog blocks are SPICE subcircuits on the SKY130 PDK, sized from gm/ID, switch and delay tables generated in ngspice (tables/).
 The DAC array is drawn by a short gdstk script, and every bench simulates its extracted netlist.
-The SAR control is synthesisable SystemVerilog and runs in ngspice's d_cosim (Icarus) during whole-converter simulation, with kit standard cells between its outputs and the drivers.
+The SAR control is synthesisable SystemVerilog and runs in ngspice's d_cosim (Icarus) during whole-converter simulation, with kit standard cells between its outputs and the drivers. It goes through the kit's stock OpenROAD flow.
+A real-number SystemVerilog model of the analog core runs around the same logic in Verilator, with every capacitor, parasitic, injection and the comparator's offset and noise taken from block simulations at the corner.
+The tester procedure (durable_segments/tester.py) runs on that model.
+The datasheet is doc/datasheet.rst.
 
 ## 1 Block diagram
 
@@ -34,7 +37,9 @@ The blocks are listed in the table below.
 | Comparator | blocks/comparator.sp | StrongARM with a precharged tail and an NMOS pair in weak inversion, 76 fF on each integration node, each gate on 0.46 pF behind 40 kOhm, buffered NAND SR latch |
 | Reset switch | blocks/reset_switch.sp | Low-threshold transmission gate from T to vcm, NMOS from B to vss |
 | Connecting level | blocks/sar_analog.sp | The blocks above, with kit inverters and buffers on every logic input |
-| SAR control | rtl/sar_control.sv | 16-cycle frame, SAR register, segment decoder, remap check |
+| SAR control | rtl/sar_control.sv, flow/ | 16-cycle frame, SAR register, segment decoder, remap check, and its OpenROAD flow script |
+| Model | model/adc_model.sv, model/harness.cpp | Charge equations of T and B around rtl/sar_control.sv in Verilator, parameters from durable_segments/block_parameters.py |
+| Tester | durable_segments/tester.py, inl.py, calibration.py | INL records, sensitivity matrix, identification, two-ended assignment, pins |
 
 ## 2 Layout
 
@@ -131,9 +136,15 @@ make signoff      # both sign-off configurations, as CI runs them
 make delays       # regenerates tables/delay_*.csv from the blocks' netlists
 make crossings    # block benches at the crossing corners, into crossings/results.md
 make integration  # the adc bench under gear and trap side by side
+make model        # the real-number model in Verilator (part of make all)
+make flow         # the logic through the stock OpenROAD flow (part of make all, about 5 minutes)
+make test_mode    # the whole ADC in test mode on transistors at typical
+make plots        # the datasheet's curves, from a whole sign-off run in build/
 ```
 
-Python needs numpy, pytest and gdstk, which `.ci/run` installs.
+The tester runs on a parameter file with `python3 -m durable_segments.tester PARAMETERS --folder DIR`, and the calibration draws with `python3 -m durable_segments.calibration_bench --parameters PARAMETERS --folder DIR`.
+
+Python needs numpy, pytest and gdstk, which `.ci/run` installs. `make plots` also needs scipy and matplotlib.
 
 ## 7 Sign-off
 
