@@ -73,7 +73,46 @@ Sample rate                 50 kS/s
 4. Electrical characteristics
 -----------------------------
 
-@@SPEC_TABLE@@
+Every figure in the table below was printed by the whole sign-off run ``signoff run signoff/adc.toml`` on the final design, which CI repeats.
+The worst figure over the corners is given, with its corner, and the margin is its distance from the limit.
+Transistor figures come from the schematic blocks with the extracted DAC array, and model figures from the real-number model with its parameters from block simulations at the same corner.
+
+=========================  ======================  ====================  =============  ==========================================
+Row                        Limit                   Worst figure          Margin         Source
+=========================  ======================  ====================  =============  ==========================================
+Power                      at most 6 uW            2.700 uW (tt)         3.300 uW       transistors (analog) and the flow's report
+Code error, typical        at most 1.0 LSB         0.678 LSB (tt)        0.322 LSB      transistors, five mismatch samples
+Code error, corners        at most 2.5 LSB         0.501 LSB (ss_cold)   1.999 LSB      transistors, every corner
+Comparator decision        at most 50 ns           17.07 ns (ss_cold)    32.93 ns       schematic comparator with wire loads
+Sub-DAC weight             15.7 to 16.3 LSB        15.953 LSB (ff_hot)   0.253 LSB      extracted array, every corner
+Identification             at most 0.25            0.0554 (ss_cold)      0.1946         model, 200 draws at every corner
+Trim yield                 at least 90%            99.0% (ss_cold)       9.0%           model, 200 draws at every corner
+Agreement                  at most 0.5 LSB         0.024 LSB (ff_hot)    0.476 LSB      model against transistors, every corner
+SNDR (stretch)             at least 57 dB          58.74 dB (ff_hot)     1.74 dB        model, comparator noise an estimate
+Logic bench                no failure              0 of 3249 checks                     RTL around the model
+Reset test                 no unknown output       0                                    RTL in Icarus
+Route violations           none                    0                                    stock OpenROAD flow
+Setup slack, slow          at least 0              366.15 ns             366.15 ns      routed, 5% derate
+Hold slack, slow           at least 0              0.928 ns              0.928 ns       routed, 5% derate
+Setup slack, fast          at least 0              372.45 ns             372.45 ns      routed, 5% derate
+Hold slack, fast           at least 0              0.282 ns              0.282 ns       routed, 5% derate
+=========================  ======================  ====================  =============  ==========================================
+
+The project's own rows, in the table below, hold the budgets that the specification's rows depend on.
+
+=========================  ======================  ====================  =============  ==========================================
+Row                        Limit                   Worst figure          Margin         Source
+=========================  ======================  ====================  =============  ==========================================
+Bottom-plate weights       at most 0.125 LSB       0.086 LSB (ff_hot)    0.039 LSB      extracted array, 21 weights
+Comparator noise           at most 0.25 LSB rms    0.198 LSB (ff_hot)    0.052 LSB      estimate from .noise, input network included
+Comparator offset sigma    at most 2.5 mV          2.41 mV (tt)          0.09 mV        schematic, 30 mismatch samples
+Sampler settling           at most 6250 ns         698 ns (ss_cold)      5552 ns        schematic blocks on the extracted array
+Reset settling             at most 6250 ns         753 ns (ss_cold)      5497 ns        schematic blocks on the extracted array
+Driver settling            at most 625 ns          121 ns (ss_cold)      504 ns         schematic blocks on the extracted array
+=========================  ======================  ====================  =============  ==========================================
+
+The code error compares each integer output code with the line through the two end conversions, each refined by its end-of-conversion residue, at nine DC inputs from 5% to 95% of vref through 10 kOhm, in normal mode with the pins unprogrammed.
+In test mode the same inputs gave 0.517 LSB at tt (``make test_mode``, transistors).
 
 5. Frame timing
 ---------------
@@ -95,7 +134,18 @@ The comparator takes 10 to 17 ns to decide at 0.45 mV of overdrive (tables/delay
 6. Power
 --------
 
-@@POWER@@
+The power at 50 kS/s, 1.8 V and 27 C is broken down in the table below (power bench at tt, ``signoff run signoff/adc.toml``).
+
+=====================================  ==========  =====================================================
+Part                                   Power       Source
+=====================================  ==========  =====================================================
+vdd (comparator, drivers, switches)    0.469 uW    transistors, four whole frames
+vref (DAC switching)                   0.172 uW    transistors, four whole frames
+vcm                                    -0.018 uW   transistors; the top-plate charge returns through vcm
+Analog total                           0.623 uW
+Logic                                  2.077 uW    flow report at tt Liberty, activity from the routed netlist
+Total                                  2.700 uW    limit 6 uW
+=====================================  ==========  =====================================================
 
 7. Production test and calibration
 ----------------------------------
@@ -120,7 +170,29 @@ A truncated, garbled, non-finite, duplicated or wrong-mode record is refused wit
 7.2 Results
 ~~~~~~~~~~~
 
-@@CALIBRATION@@
+The table below gives the calibration bench's figures at each corner, from the model over 200 fixed-seed draws of every unit capacitor at 1% sigma, with the comparator's trip point drawn over 5 mV either side.
+
+=====================================================  ========  ========  ========
+Figure                                                 tt        ss_cold   ff_hot
+=====================================================  ========  ========  ========
+Identification error over spread, pooled               0.0553    0.0554    0.0553
+Identification error over spread, 90th percentile      0.083     0.083     0.084
+Residual ratio of the fit, median                      0.130     0.114     0.135
+Peak static INL before reassignment, 90th percentile   1.50 LSB  1.49 LSB  1.52 LSB
+Peak static INL after reassignment, 90th percentile    0.71 LSB  0.72 LSB  0.72 LSB
+Draws within 1.0 LSB after reassignment (trim yield)   100%      99.0%     99.5%
+Confirming records within 1.0 LSB (noise on)           98.5%     98.5%     97.5%
+SNDR after reassignment, median (estimate)             58.84 dB  59.25 dB  58.74 dB
+SNDR after reassignment, 10th percentile (estimate)    57.95 dB  58.24 dB  57.84 dB
+One-ended fill, peak INL 90th percentile (no row)      0.53 LSB  0.53 LSB  0.53 LSB
+Records refused                                        0         0         0
+=====================================================  ========  ========  ========
+
+The identification row adds 0.1 LSB rms of seeded noise to each draw's static test-mode INL.
+The trim-yield row judges each draw's static INL after reassignment with the comparator noise off, because a confirming record carries the comparator's noise into its peak.
+The SNDR is taken from a coherent sine of 2048 conversions at -0.5 dBFS with the comparator noise on, so it is an estimate like the noise itself.
+The specified two-ended assignment leaves a larger peak than a one-ended fill, because under the rotation-symmetric decoder only positions 0 to 6 reach the INL one at a time.
+The one-ended figure is printed beside the row and gates nothing.
 
 8. Stability and start-up
 -------------------------
@@ -141,4 +213,20 @@ The array is clean in Magic and KLayout DRC and matches its schematic in netgen 
 10. Typical curves
 ------------------
 
-@@CURVES@@
+The static INL of one calibration draw at tt, before and after reassignment, is shown below (model, parameters from tests/cases/parameters_tt.txt).
+
+.. image:: inl.png
+
+The output spectrum of the same draw after reassignment, with the comparator noise on, is shown below.
+
+.. image:: spectrum.png
+
+The transfer and code error at the nine DC inputs on transistors, at every corner, are shown below.
+
+.. image:: transfer.png
+
+The comparator's decision time against overdrive (tables/delay_comparator.csv) is shown below.
+
+.. image:: comparator_delay.png
+
+doc/make_plots.py (``make plots``) draws these curves from a whole sign-off run, with numpy, scipy and matplotlib.

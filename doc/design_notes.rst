@@ -160,3 +160,16 @@ The clock-tree step crashed (signal 11) while the generated clock of sar_clk sat
 Detailed routing took eleven minutes at 40% utilisation to clear local shorts. At 25% and a placement density of 0.45 it takes about three.
 The default clock tree used clkbuf_16 and the logic drew 3.25 uW, of which 1.82 uW was the clock. With clkbuf_2 as the tree's only buffer the logic draws about 2.1 uW.
 With activity set only on the ports, the registers' outputs had no switching power and only the clock tree's 1.60 uW remained. A gate-level Icarus run of the routed netlist over 32 frames now gives every pin its activity.
+
+21. Static INL by bisection was too slow for 200 draws
+------------------------------------------------------
+
+Each transition level found by bisection of the model's input took about 1 s for all 1023 codes, and a calibration draw needs four static records, so 200 draws would have taken about 8 minutes at each corner.
+T is linear in vin for a fixed set of decisions, so each level is now read from the trial voltages of one conversion and checked a millionth of an LSB either side, with bisection taking over where a check fails. A record then takes about 0.09 s and matches bisection within 1e-6 LSB.
+In normal mode before reassignment the first version failed, because the mid-scale step depends on all fifteen segments and codes go missing (DNL sigma about 1.2 LSB at 1% unit sigma). Each level is now clipped to the input range in which the search reaches that code, and matches bisection in tests with 5% sigma and up to 56 missing codes.
+
+22. Planted deviations from a noisy record
+------------------------------------------
+
+The test that fits planted deviations from a production record first allowed 0.03% of error. With the comparator noise of the typical corner the record carries about 0.05 LSB of noise, so the test now allows 0.1% and checks each sign, which still catches a factor of two on the smallest planted deviation.
+

@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # make_plots.py   main curves of the datasheet
 # ----------------------------------------------------------------------------
-# Writes doc/inl.png, doc/spectrum.png, doc/code_error.png and
+# Writes doc/inl.png, doc/spectrum.png, doc/transfer.png and
 # doc/comparator_delay.png. The model curves use the parameters that block
 # simulations gave at tt (tests/cases/parameters_tt.txt); the code errors come
 # from the waves of a whole sign-off run (build/signoff/adc).
@@ -59,7 +59,7 @@ def model_curves(folder):
     axes.plot(codes, before.inl, lw=0.8, label=f"before (peak {before.peak:.2f} LSB)")
     axes.plot(codes, after.inl, lw=0.8, label=f"after reassignment (peak {after.peak:.2f} LSB)")
     axes.set(xlabel="code", ylabel="INL (LSB)", xlim=(0, 1023),
-             title=f"Static INL, model at tt, calibration draw {DRAW} (1% unit sigma)")
+             title=f"Static INL, model at tt, draw {DRAW} at 1% unit sigma")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
     save(figure, "inl.png")
@@ -82,20 +82,25 @@ def model_curves(folder):
 # ----------------------------------------------------------------------------
 
 def code_error_curves(run):
-    figure, axes = plt.subplots(figsize=SIZE)
+    figure, (transfer, error) = plt.subplots(2, 1, figsize=(6.0, 5.0), sharex=True)
+    styles = {"tt": ("o", "-"), "ss_cold": ("s", "--"), "ff_hot": ("^", ":")}
     for corner, vdd in CORNERS.items():
         wave = run / "spec" / "adc" / corner / "adc_wave.txt"
         result = measure_file(wave, vdd)
-        vin = [conversion.vin for conversion in result.conversions]
-        axes.plot(vin, result.errors, "o-", ms=3, lw=0.8,
-                  label=f"{corner} (largest {result.code_error_lsb:.2f} LSB)")
-    axes.axhline(1.0, color="gray", lw=0.6, ls="--")
-    axes.axhline(-1.0, color="gray", lw=0.6, ls="--")
-    axes.set(xlabel="input (V)", ylabel="code error (LSB)", ylim=(-1.2, 1.2),
-             title="Code error after endpoint offset and gain, transistors, extracted array")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
-    save(figure, "code_error.png")
+        vin = np.array([conversion.vin for conversion in result.conversions])
+        marker, line = styles[corner]
+        transfer.plot(vin, result.codes, marker=marker, ls=line, ms=4, lw=0.8, label=corner)
+        error.plot(vin, result.errors, marker=marker, ls=line, ms=4, lw=0.8,
+                   label=f"{corner} (largest {result.code_error_lsb:.2f} LSB)")
+    transfer.set(ylabel="output code", title="Nine DC inputs on transistors, extracted array")
+    transfer.grid(alpha=0.3)
+    transfer.legend(fontsize=8)
+    for limit in (1.0, -1.0):
+        error.axhline(limit, color="gray", lw=0.6, ls="--")
+    error.set(xlabel="input (V)", ylabel="code error (LSB)", ylim=(-1.7, 1.2))
+    error.grid(alpha=0.3)
+    error.legend(fontsize=8, ncol=3, loc="lower center")
+    save(figure, "transfer.png")
 
 
 # ----------------------------------------------------------------------------
@@ -117,7 +122,7 @@ def delay_curves():
                               label=f"{corner}, {polarity}")
     axes.axhline(50, color="gray", lw=0.6, ls="--")
     axes.set(xlabel="overdrive (mV)", ylabel="clock to SR output (ns)",
-             title="Comparator decision time, schematic (tables/delay_comparator.csv)")
+             title="Comparator decision time, schematic blocks")
     axes.grid(alpha=0.3, which="both")
     axes.legend(fontsize=7, ncol=2)
     save(figure, "comparator_delay.png")

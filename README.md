@@ -69,28 +69,32 @@ The first extraction, with Ct set for an estimated Cpb of 1.5 fF, gave a sub-DAC
 
 ## 3 Results
 
-Each figure below was printed by the whole sign-off run `signoff run signoff/adc.toml` (decks, logs and tables in build/signoff/adc/spec/), except those of the sub-DAC weight on the array alone, which come from `signoff run signoff/dac_array.toml`.
-Every transistor figure comes from the schematic blocks with the extracted DAC array.
-The table gives each row of the specification, and each row of the project's own, with its figure or the reason it stands in signoff/pending.
+Each figure below was printed by the whole sign-off run `signoff run signoff/adc.toml` on the final design (decks, logs and tables in build/signoff/adc/spec/), except those of the sub-DAC weight on the array alone, which come from `signoff run signoff/dac_array.toml`.
+Every transistor figure comes from the schematic blocks with the extracted DAC array, and every model figure from the real-number model with its parameters from block simulations at the same corner.
+The table gives each row of the specification and each row of the project's own with its figure. Every row is met.
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
-| linearity_typical | at most 1.0 LSB, five mismatch samples at tt | 0.529 to 0.623 LSB | extracted array, adc bench, tt, samples 1 to 5 |
+| linearity_typical | at most 1.0 LSB, five mismatch samples at tt | 0.501 to 0.678 LSB | extracted array, adc bench, tt, samples 1 to 5 |
 | linearity_corners | at most 2.5 LSB at every corner | 0.469 (tt), 0.501 (ss_cold), 0.464 (ff_hot) LSB | extracted array, adc bench, tt, ss_cold and ff_hot |
 | comparator_resolution | at most 50 ns at ss_cold | 17.07 ns | schematic comparator on the extracted array, comparator bench, ss_cold |
 | sub_dac_weight (adc) | 15.7 to 16.3 LSB | 15.969 (tt), 15.976 (ss_cold), 15.953 (ff_hot) LSB | extracted array, dac bench, tt, ss_cold and ff_hot |
 | sub_dac_weight (dac_array) | 15.7 to 16.3 LSB | 15.969 (tt), 15.976 (ss_cold), 15.953 (ff_hot) LSB, with zero DRC errors and an LVS match | extracted array, dac bench in signoff/dac_array.toml |
-| power | at most 6 uW at tt | analog 0.623 uW, total pending | extracted array, power bench, tt. The logic's share needs the OpenROAD flow, which is not built yet (pending) |
+| power | at most 6 uW at tt | 2.700 uW (analog 0.623, logic 2.077) | analog: extracted array and schematic blocks, power bench, tt. Logic: the flow's power report at tt Liberty, 1.8 V, with activity from a gate-level run of the routed netlist |
+| identification | at most 0.25 | 0.0553 (tt), 0.0554 (ss_cold), 0.0553 (ff_hot) | model, calibration bench, 200 draws at each corner |
+| trim_yield | at least 90% | 100 (tt), 99.0 (ss_cold), 99.5 (ff_hot) % | model, calibration bench, 200 draws at each corner |
+| agreement | at most 0.5 LSB | 0.012 (tt), 0.005 (ss_cold), 0.024 (ff_hot) LSB | model against the extracted array and schematic blocks, agreement bench, every corner |
+| sndr (stretch) | at least 57 dB | 58.84 (tt), 59.25 (ss_cold), 58.74 (ff_hot) dB, median of 200 draws | model after trim, with the comparator noise estimated from .noise, calibration bench |
+| logic_bench | no failures | 0 failures of 3249 checks | RTL around the model, logic bench |
+| logic_reset | no unknown output | 0 | RTL in Icarus, reset bench |
+| route_violations | none | 0 | stock OpenROAD flow, flow bench |
+| setup and hold slack | at least 0 at slow and fast, 5% derate | setup 366.15 and hold 0.928 ns (slow), setup 372.45 and hold 0.282 ns (fast) | routed netlist, flow bench (ss_n40C_1v60 and ff_n40C_1v95 Liberty, one corner loaded at a time) |
 | bottom_plate_weights (project) | at most 0.125 LSB | 0.079 (tt), 0.074 (ss_cold), 0.086 (ff_hot) LSB | extracted array, dac bench, every corner |
 | comparator_noise (project) | at most 0.25 LSB rms | 0.187 (tt), 0.145 (ss_cold), 0.198 (ff_hot) LSB rms | estimate from .noise, comparator_noise bench, every corner |
 | comparator_offset (project) | sigma at most 2.5 mV | 2.41 mV | comparator_trip bench, 30 fixed-seed samples at tt |
 | sampler_settling (project) | at most 6250 ns | 303 (tt), 698 (ss_cold), 218 (ff_hot) ns | sampler bench, every corner |
 | reset_settling (project) | at most 6250 ns | 270 (tt), 753 (ss_cold), 181 (ff_hot) ns | reset_switch bench, every corner |
 | driver_settling (project) | at most 625 ns | 84.5 (tt), 121.3 (ss_cold), 62.5 (ff_hot) ns | driver bench, every corner |
-| identification, trim_yield, sndr | | pending | model and tester not built yet |
-| agreement | at most 0.5 LSB | pending | model not built yet |
-| logic_bench, logic_reset | no failures | pending | logic bench and reset test not built yet |
-| route_violations and the four slack rows | | pending | OpenROAD flow not built yet |
 
 The limit of bottom_plate_weights is half of the 0.25 LSB that the code-error budget gives to capacitor mismatch and bridge error, the other half being left to the random mismatch of the units.
 The block rows start each block from its worst state and load it with the drawn array and the other blocks of the converter core.
@@ -105,7 +109,43 @@ At ss_cold the conversion of 1.005 V, the input nearest 1.0 V, gave code 844, th
 
 signoff/pending lists every row not met and every part of the specification not built yet, with its reason.
 
-## 4 Simulation settings
+## 4 Model, tester and logic
+
+The real-number model (model/adc_model.sv) solves the charge balance of T and B at every change of a bottom plate, with every unit capacitor, Cb, Ct, both node parasitics, the T-B coupling, the charge each opening reset switch leaves on T and B, and the comparator's trip point, the charge each decision takes from T and its input-referred noise as parameters.
+The noise is a seeded Gaussian and can be turned off.
+durable_segments/block_parameters.py simulates the blocks at the corner for these parameters: the extracted array's capacitances by ac analysis, T's other capacitance in the converter core in hold, the comparator's trip point by bisection, the charge of one decision and of the reset opening from transients with T floating on the array, and the noise from .noise (an estimate, labelled so wherever it is printed).
+tests/cases/parameters_tt.txt is one such file, written by that module at tt.
+The agreement and calibration benches each run these simulations themselves, so no bench reads another's result.
+
+The agreement bench runs the whole converter on transistors at the nine inputs of the adc bench beside the block simulations, then converts the same inputs in the model with its noise off.
+Both sides are refined by their end-of-conversion residues with one threshold, taken at each end of the transistors' bracket, and the larger difference is printed.
+At ss_cold two inputs converted one code apart (391 on transistors and 390 in the model, and 958 and 957), which is the tie at a code edge that integer codes would have counted as a whole LSB. Their refined values agreed within 0.005 LSB.
+
+The calibration bench draws every unit capacitor 200 times at 1% sigma with a fixed seed, and the comparator's trip point uniformly over 5 mV either side of the corner's own.
+The identification row fits the static test-mode INL of each draw with 0.1 LSB rms of seeded noise added, and divides the rms error of the identified segment deviations by their rms spread, pooled over the draws (per draw, median 0.056 and 90th percentile 0.083 at tt).
+For trim_yield each draw goes through the whole tester procedure: a production record from a ramp of 32 samples a code with the comparator noise on, the fit, the two-ended assignment, the pins written, read back and confirmed by a normal-mode record. The row then judges the draw's static INL after reassignment with the noise off.
+Before reassignment only 60% of the draws peak within 1.0 LSB at tt (90th percentile 1.50 LSB), and after it 100% do (90th percentile 0.71 LSB). The confirming records, which carry the comparator noise, pass for 98.5% of the draws.
+A one-ended fill, printed beside the specified procedure and gating nothing, reaches a 90th percentile of 0.53 LSB.
+doc/datasheet.rst, section 7, describes the procedure.
+
+The logic bench (benches/logic_bench.sv) runs rtl/sar_control.sv around the model with ideal capacitors in Verilator and makes 3249 checks: the frame (half a cycle of hold before the first decision, comp_clk never high while the sampler is on, exactly ten decisions, valid for one cycle in sixteen), the decoder against the specification's formula for all sixteen segment codes in both modes, remaps that are permutations (reversed, shuffled) and that are not (a repeated position, position 15, all pins zero), and the code at the middle of 22 known codes in each case.
+The reset test (tests/reset/reset_tb.sv) runs the logic in Icarus with rst_n held low from time zero, released, asserted in cycle 5 of a conversion and released again, and counts every output bit that is ever unknown after the first clock edges.
+The flow script (flow/run_flow.sh) takes the logic through the stock OpenROAD flow for sky130hd with the slow and fast corners, a 5% derate and generated clocks on the three gated clocks, then simulates the routed netlist in Icarus for its switching activity and reports its power at tt.
+
+The tests of the model's findings are listed in the table below.
+
+| Finding | Test or run |
+|---|---|
+| R4, ties at a code edge | agreement bench, and tests/test_agreement.py (a known pair, a tie 0.002 LSB apart across a code edge, the worst in both orders) |
+| R6, remaps that are not permutations | logic bench cases (repeat, position 15, all zero), and tests/test_tester.py (a map with a repeat or position 15 is not written, a pin file that is not a permutation is refused) |
+| R7, records in the wrong mode | tests/test_inl.py (a normal-mode record is refused for identification, a header without pins is refused) |
+| R8, garbled records | tests/test_inl.py and tests/test_tester.py with the cases in tests/cases/ (nan, inf, a missing and a duplicate code, a nonzero endpoint, a garbled line, three truncated files), and a sensitivity rank other than the model's 20 |
+| R9, end codes hidden by offset | calibration bench: ramp from 10 mV below zero to 10 mV above full scale, offsets drawn over 5 mV either side, refused_draws = 0 at every corner |
+| R13, yield judged on a noisy record | calibration bench: the row judges static INL, and the confirming records' pass rate is printed as confirmed_pct |
+
+`make test_mode` runs the nine inputs of the adc bench on transistors in test mode (benches/adc_test_mode.sp). At tt it gave a code error of 0.517 LSB, with codes 50, 164, 277, 390, 504, 617, 731, 844 and 957 (schematic blocks, extracted array, run on the final design).
+
+## 5 Simulation settings
 
 Every simulation of both configurations uses gear integration, because trapezoidal integration rang point to point on the floating top plate (0.45 mV pk-pk in the hold cycle) and on vcm behind its 100 Ohm.
 `make integration` runs the adc bench at tt with each method side by side. On the final design one run took 301.0 s of ngspice analysis time with gear and 235.8 s with trap, a ratio of 1.28, and the code error was 0.469 and 0.469 LSB. On the first cut, at the default tolerance, the two took 88.1 s and 83.1 s (ratio 1.06).
@@ -114,7 +154,7 @@ The whole-ADC bench runs at reltol = 1e-5 with trtol = 1, and the comparator ben
 At looser tolerance the long time steps of the comparator's slow integration held its latch balanced for a whole clock phase, and at reltol = 1e-4 two ss_cold decisions 65 uV apart went against each other (doc/design_notes.rst, notes 14 and 16).
 One whole-ADC run (178 us of transient at a 10 ns step limit) took 285 to 296 s of ngspice analysis time on one thread over the eight adc runs of the CI run below (`rusage time` in each run's log).
 
-## 5 Corners and mismatch
+## 6 Corners and mismatch
 
 The configurations run every row at tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, resistors and capacitors high) and ff_hot (1.9 V, 85 C, resistors and capacitors low).
 linearity_typical keeps its five fixed-seed mismatch samples at tt, and comparator_offset has thirty.
@@ -125,7 +165,7 @@ Each block's shortest bench was also run once, outside CI, at the crossings that
 Every row was met at every crossing (crossings/results.md, from `make crossings` on the final design, schematic blocks with the extracted array).
 At the driver enable edge T falls below ground by up to 0.1 V for about 3 ns at -40 C, which the driver bench prints as top_min_v and no row gates (doc/design_notes.rst, note 11).
 
-## 6 Use
+## 7 Use
 
 The commands below set up and check the design from a clone with the PDK in $PDK_ROOT.
 
@@ -146,7 +186,7 @@ The tester runs on a parameter file with `python3 -m durable_segments.tester PAR
 
 Python needs numpy, pytest and gdstk, which `.ci/run` installs. `make plots` also needs scipy and matplotlib.
 
-## 7 Sign-off
+## 8 Sign-off
 
 The project needs the `signoff` tool, which judges every row of the specification in signoff/adc.toml and signoff/dac_array.toml and the locked limits they include.
 The last line of a run gives the verdict.
