@@ -158,6 +158,7 @@ One whole-ADC run (178 us of transient at a 10 ns step limit) took 285 to 296 s 
 
 The configurations run every row at tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, resistors and capacitors high) and ff_hot (1.9 V, 85 C, resistors and capacitors low).
 linearity_typical keeps its five fixed-seed mismatch samples at tt, and comparator_offset has thirty.
+The five samples read 0.529 to 0.623 LSB before the whole-ADC benches gained the kit buffer that drives test_mode and the logic's reset change, and 0.501 to 0.678 LSB after, while the nominal corners kept every printed digit. The mismatch is drawn per device instance and the buffer's devices join the draw, which can move every sample; the two changes were not run apart.
 The kit's MIM mismatch (0.47% over the square root of the area in um2, about 0.11% per unit) is drawn per instance, and is about a tenth of the 1% unit sigma that the calibration rows of the model draw.
 
 Each block's shortest bench was also run once, outside CI, at the crossings that the ranges allow: ss at -40 C and at 85 C with 1.7 V, ff at 85 C with 1.7 V and at -40 C with 1.9 V, ss at 1.7 V and -40 C with resistors and capacitors low, and ff at 1.9 V and 85 C with them high.
@@ -170,8 +171,8 @@ At the driver enable edge T falls below ground by up to 0.1 V for about 3 ns at 
 The commands below set up and check the design from a clone with the PDK in $PDK_ROOT.
 
 ```
-make adc          # builds the logic and the layout and runs the whole ADC at typical
-make test         # builds the logic and the layout and runs the tests of the measurement code
+make adc          # builds everything and runs the whole ADC at typical
+make test         # builds everything (logic, model, logic bench, flow, layout) and runs the tests
 make signoff      # both sign-off configurations, as CI runs them
 make delays       # regenerates tables/delay_*.csv from the blocks' netlists
 make crossings    # block benches at the crossing corners, into crossings/results.md
@@ -192,6 +193,15 @@ The project needs the `signoff` tool, which judges every row of the specificatio
 The last line of a run gives the verdict.
 Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in signoff/pending.
-CI runs `make test` and then both configurations whole. In a fresh clone with an empty HOME on this machine (8 cores), `.ci/run` took 505 s: 472 s for signoff/adc.toml (SIGNOFF OPEN, every failure in signoff/pending) and 28 s for signoff/dac_array.toml (SIGNOFF PASS). Its figures equal those in section 3.
+signoff/pending is empty: every row of both configurations is met, and every part of the specification is built.
+The whole run `signoff run signoff/adc.toml` on the final design ended SIGNOFF PASS in 21 min 8 s on this machine (8 cores), of which the faults took 495 s.
+@@CI@@
 
-Two planted faults are checked by every run of signoff/adc.toml. tests/faults/comparator_long_tail.patch draws the comparator's tail at 10 um instead of 1 um, and fails comparator_resolution at 104.6 ns at ss_cold. tests/faults/sub3_unit_on_sub2.patch puts one sub3 unit of the drawn array on the sub2 plate, and fails bottom_plate_weights at 1.00 to 1.01 LSB. Both figures were printed by `signoff run -v signoff/adc.toml --only faults`.
+Four planted faults are checked by every run of signoff/adc.toml, with the figures in the table below from that run.
+
+| Fault | Slip | Row | Figure |
+|---|---|---|---|
+| comparator_long_tail | the comparator's tail drawn at l = 10 um instead of 1 um | comparator_resolution | 104.6 ns at ss_cold |
+| sub3_unit_on_sub2 | one sub3 unit of the drawn array on the sub2 plate | bottom_plate_weights | 1.004 to 1.013 LSB |
+| bridge_one_unit | Cb drawn as one unit (l = 4 um) instead of l = 4.275 um, in the layout and the schematic, so the model's Cb from the extracted array moves the sub-DAC weight by about 0.9 LSB | trim_yield | 28 to 39% |
+| decoder_upper_bound | the segment decoder leaves out the one added to the bound above mid-scale in normal mode | logic_bench | 125 failures |
