@@ -166,6 +166,10 @@ Each block's shortest bench was also run once, outside CI, at the crossings that
 Every row was met at every crossing (crossings/results.md, from `make crossings` on the final design, schematic blocks with the extracted array).
 At the driver enable edge T falls below ground by up to 0.1 V for about 3 ns at -40 C, which the driver bench prints as top_min_v and no row gates (doc/design_notes.rst, note 11).
 
+Two observations from the model's parameter decks are not acted on.
+The comparator_trip bench prints the level of its source, which lies about 0.37 mV from T's own trip point at tt because the gate that sets T injects charge when it opens. The sigma row is unaffected, since the shift is common to every sample, but the printed mean is not T's trip point. The model takes its trip point from T's own level (benches/parameters_comparator.sp).
+Ct was sized from the bridge-node parasitic of the array alone (8.58 fF). In the converter core the reset switch adds 0.39 fF to B, about 0.011 Cu or 0.01 LSB of sub-DAC weight, inside the sub_dac_weight row.
+
 ## 7 Use
 
 The commands below set up and check the design from a clone with the PDK in $PDK_ROOT.
