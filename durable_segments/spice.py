@@ -16,7 +16,13 @@ set ng_nomodcheck
 set numdgt=10
 """
 
-ERROR = re.compile(r"^(Error|Warning from checkvalid)", re.M)
+# A co-simulation that cannot load its design only warns, and the deck then
+# runs on with the logic's outputs stuck, so that is an error too.
+ERROR = re.compile(r"^(Error|Warning from checkvalid|.*mismatched XSPICE/co-simulator"
+                   r"|.*Unable to open input file)", re.M)
+
+# A file of the project named in a deck as $ROOT/path
+PROJECT_FILE = re.compile(r"\$ROOT/([\w./-]+)")
 
 
 class SpiceError(ValueError):
@@ -37,7 +43,7 @@ def expand(path, pdk_root):
         elif include and not include.group(1).startswith("/"):
             lines.extend(expand(ROOT / include.group(1), pdk_root))
         else:
-            lines.append(line.replace("$ROOT", str(ROOT)))
+            lines.append(line)
     return lines
 
 
@@ -62,7 +68,17 @@ def run(folder, name, text):
     folder.mkdir(parents=True, exist_ok=True)
     deck_file = folder / f"{name}.sp"
     log_file = folder / f"{name}.log"
-    deck_file.write_text(text)
+
+    # ngspice lowercases the netlist, quoted paths too, so a project file is
+    # linked into the run folder under a lowercase name and named from there.
+    def link(match):
+        target = ROOT / match.group(1)
+        linked = folder / target.name.lower()
+        linked.unlink(missing_ok=True)
+        linked.symlink_to(target)
+        return f"./{linked.name}"
+
+    deck_file.write_text(PROJECT_FILE.sub(link, text))
     (folder / ".spiceinit").write_text(START_UP)
     result = subprocess.run(["ngspice", "-b", deck_file.name], cwd=folder, capture_output=True,
                             text=True, env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
