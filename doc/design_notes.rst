@@ -173,3 +173,10 @@ In normal mode before reassignment the first version failed, because the mid-sca
 
 The test that fits planted deviations from a production record first allowed 0.03% of error. With the comparator noise of the typical corner the record carries about 0.05 LSB of noise, so the test now allows 0.1% and checks each sign, which still catches a factor of two on the smallest planted deviation.
 
+
+23. Command benches lost the logic in a path with capitals
+----------------------------------------------------------
+
+The first CI run of the agreement bench in a fresh clone under /tmp/tmp.2jDCFR8TC1 refused every corner with no valid edge, and the power bench printed -0.018 uW of analog power.
+ngspice lowercases the netlist, quoted paths too, so d_cosim looked for the logic under /tmp/tmp.2jdcfr8tc1 and ran with its outputs stuck, printing only a warning. The local runs lay under a lowercase path and never showed it.
+The shared deck runner now links each project file that a deck names into the run folder under a lowercase name, and a deck whose co-simulation cannot load its design fails.
