@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from durable_segments.measure import MeasurementError, trial_step
+from durable_segments.measure import MeasurementError, evaluate, trial_step
 
 
 @dataclass
@@ -19,16 +19,13 @@ class Comparison:
     worst: int
 
 
-def refined(records, theta, lsb_t):
-    return np.array([record.code - (record.residue - theta) / lsb_t for record in records])
-
-
-def compare_at(transistor_records, transistor_lsb, model_records, model_lsb, theta):
-    transistors = refined(transistor_records, theta, transistor_lsb)
-    model = refined(model_records, theta, model_lsb)
-    differences = model - transistors
+def compare_at(end, model_records, model_lsb):
+    """The model's refined values against the transistors' at one end of
+    their threshold bracket (an Evaluation of the transistor Result)."""
+    model = evaluate(model_records, end.theta, model_lsb).refined
+    differences = model - end.refined
     worst = int(np.argmax(np.abs(differences)))
-    return Comparison(theta, transistors, model, differences, float(abs(differences[worst])), worst)
+    return Comparison(end.theta, end.refined, model, differences, float(abs(differences[worst])), worst)
 
 
 def compare(result, model_records):
@@ -48,6 +45,5 @@ def compare(result, model_records):
             raise MeasurementError(f"input {index}: model at {model.vin:.9g} V, "
                                    f"transistors at {transistor.vin:.9g} V")
     model_lsb = trial_step(model_records)
-    ends = [compare_at(transistor_records, result.lsb_t, model_records, model_lsb, theta)
-            for theta in result.bracket]
+    ends = [compare_at(end, model_records, model_lsb) for end in result.ends]
     return max(ends, key=lambda end: end.largest), model_lsb
