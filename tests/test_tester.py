@@ -22,7 +22,12 @@ CASES   = Path(__file__).resolve().parent / "cases"
 IDEAL   = read_parameters(CASES / "model_ideal.txt")
 PLANTED = {"seg3": +0.006, "seg9": -0.004, "seg12": +0.0025}    # as in inl_good.csv
 
-pytestmark = pytest.mark.skipif(not BINARY.is_file(), reason="model not built (make model)")
+
+@pytest.fixture(autouse=True)
+def model_built():
+    """Every case runs the model, so a missing binary fails, never skips."""
+    if not BINARY.is_file():
+        pytest.fail(f"{BINARY} is missing: make model builds it")
 
 
 def planted(parameters=IDEAL, plates=PLANTED):
