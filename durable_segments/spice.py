@@ -71,9 +71,16 @@ def run(folder, name, text):
 
     # ngspice lowercases the netlist, quoted paths too, so a project file is
     # linked into the run folder under a lowercase name and named from there.
+    # Two files under one such name (blocks/sampler.sp and benches/sampler.sp)
+    # would share one link, so that is an error.
+    targets = {}
+
     def link(match):
         target = ROOT / match.group(1)
         linked = folder / target.name.lower()
+        if targets.setdefault(linked.name, target) != target:
+            raise SpiceError(f"{name}: {targets[linked.name]} and {target} would both be "
+                             f"linked as {linked.name}")
         linked.unlink(missing_ok=True)
         linked.symlink_to(target)
         return f"./{linked.name}"

@@ -32,6 +32,13 @@ def test_project_file_is_linked_under_a_lowercase_name(tmp_path):
     assert "* ./model_ideal.txt" in (tmp_path / "divider.sp").read_text()
 
 
+def test_two_project_files_under_one_lowercase_name_are_an_error(tmp_path):
+    deck = DECK.replace("* $ROOT/tests/cases/model_ideal.txt",
+                        "* $ROOT/blocks/sampler.sp\n* $ROOT/benches/sampler.sp")
+    with pytest.raises(spice.SpiceError, match="both be linked as sampler.sp"):
+        spice.run(tmp_path, "divider", deck)
+
+
 @pytest.mark.parametrize("line", COSIM_LOG.splitlines())
 def test_cosimulation_that_cannot_load_is_an_error(line):
     assert spice.ERROR.search(line)
