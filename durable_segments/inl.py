@@ -143,6 +143,8 @@ def read_record(path, test_mode=None):
         key, equals, value = lines[number][1:].partition("=")
         if not equals:
             raise RecordError(f"{path}:{number + 1}: header line is not '# name = value'")
+        if key.strip() in header:
+            raise RecordError(f"{path}:{number + 1}: {key.strip()} given twice in the header")
         header[key.strip()] = value.strip()
         number += 1
     for key in ("test_mode", "pins"):

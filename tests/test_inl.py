@@ -125,6 +125,14 @@ def test_header_without_pins_is_refused(tmp_path):
         read_record(tmp_path / "inl.csv")
 
 
+def test_header_with_two_pin_lines_is_refused(tmp_path):
+    pins = "# pins = 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0\n"
+    text = (CASES / "inl_good.csv").read_text().replace(pins, pins + pins.replace("0 0\n", "0 1\n"))
+    (tmp_path / "inl.csv").write_text(text)
+    with pytest.raises(RecordError, match="pins given twice in the header"):
+        read_record(tmp_path / "inl.csv")
+
+
 @pytest.mark.parametrize("value", [np.nan, np.inf])
 def test_record_with_a_bad_value_is_not_written(tmp_path, value):
     inl = np.zeros(CODES)
