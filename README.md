@@ -90,11 +90,11 @@ The table gives each row of the specification and each row of the project's own 
 | route_violations | none | 0 | stock OpenROAD flow, flow bench |
 | setup and hold slack | at least 0 at slow and fast, 5% derate | setup 366.15 and hold 0.928 ns (slow), setup 372.45 and hold 0.282 ns (fast) | routed netlist, flow bench (ss_n40C_1v60 and ff_n40C_1v95 Liberty, one corner loaded at a time) |
 | bottom_plate_weights (project) | at most 0.125 LSB | 0.079 (tt), 0.074 (ss_cold), 0.086 (ff_hot) LSB | extracted array, dac bench, every corner |
-| comparator_noise (project) | at most 0.25 LSB rms | 0.187 (tt), 0.145 (ss_cold), 0.198 (ff_hot) LSB rms | estimate from .noise, comparator_noise bench, every corner |
-| comparator_offset (project) | sigma at most 2.5 mV | 2.41 mV | comparator_trip bench, 30 fixed-seed samples at tt |
-| sampler_settling (project) | at most 6250 ns | 303 (tt), 698 (ss_cold), 218 (ff_hot) ns | sampler bench, every corner |
-| reset_settling (project) | at most 6250 ns | 270 (tt), 753 (ss_cold), 181 (ff_hot) ns | reset_switch bench, every corner |
-| driver_settling (project) | at most 625 ns | 84.5 (tt), 121.3 (ss_cold), 62.5 (ff_hot) ns | driver bench, every corner |
+| comparator_noise (project) | at most 0.25 LSB rms | 0.187 (tt), 0.145 (ss_cold), 0.198 (ff_hot) LSB rms | schematic comparator, estimate from .noise, comparator_noise bench, every corner |
+| comparator_offset (project) | sigma at most 2.5 mV | 2.41 mV | schematic comparator, comparator_trip bench, 30 fixed-seed samples at tt |
+| sampler_settling (project) | at most 6250 ns | 303 (tt), 698 (ss_cold), 218 (ff_hot) ns | schematic sampler on the extracted array, sampler bench, every corner |
+| reset_settling (project) | at most 6250 ns | 270 (tt), 753 (ss_cold), 181 (ff_hot) ns | schematic reset switch on the extracted array, reset_switch bench, every corner |
+| driver_settling (project) | at most 625 ns | 84.5 (tt), 121.3 (ss_cold), 62.5 (ff_hot) ns | schematic driver on the extracted array, driver bench, every corner |
 
 The limit of bottom_plate_weights is half of the 0.25 LSB that the code-error budget gives to capacitor mismatch and bridge error, the other half being left to the random mismatch of the units.
 The block rows start each block from its worst state and load it with the drawn array and the other blocks of the converter core.
