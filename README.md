@@ -199,7 +199,7 @@ Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 signoff/pending is empty: every row of both configurations is met, and every part of the specification is built.
 The whole run `signoff run signoff/adc.toml` on the final design ended SIGNOFF PASS in 21 min 8 s on this machine (8 cores), of which the faults took 495 s.
-`.ci/run` passed (exit 0) in a fresh clone of commit 46a1e8f, with shared/ beside it and an empty HOME, in 1124 s on this machine: 172 tests passed, adc SIGNOFF PASS (854 s, of which the faults took 351 s) and dac_array SIGNOFF PASS (22 s), signoff/pending empty. Its figures equal the table below: power 2.700 uW, agreement 0.024 LSB at worst, linearity_typical 0.501 to 0.678 LSB, trim_yield 99 % at worst.
+`.ci/run` passed (exit 0) in a fresh clone of commit 54b7b05, with shared/ beside it and an empty HOME, in 1068 s on this machine: 174 tests passed, adc SIGNOFF PASS (815 s, of which the faults took 361 s) and dac_array SIGNOFF PASS (21 s), signoff/pending empty. Its figures equal the table below: power 2.700 uW, agreement 0.024 LSB at worst, linearity_typical 0.501 to 0.678 LSB, trim_yield 99 % at worst.
 
 Four planted faults are checked by every run of signoff/adc.toml, with the figures in the table below from that run.
 
