@@ -5,12 +5,16 @@
 * ----------------------------------------------------------------------------
 * supplies and references
 * ----------------------------------------------------------------------------
-vdd     vdd     0       {vdd}
-vss     vss     0       0
-vref    vref_s  0       {vref}
-rref    vref_s  vref    10
-vcm     vcm_s   0       {vcm}
-rcm     vcm_s   vcm     100
+* The comparator and its clock buffer each have their own source, so that
+* the power deck can split the converter's supply current.
+vdd     vdd             0       {vdd}
+vcomp   vdd_comparator  0       {vdd}
+vclock  vdd_clock       0       {vdd}
+vss     vss             0       0
+vref    vref_s          0       {vref}
+rref    vref_s          vref    10
+vcm     vcm_s           0       {vcm}
+rcm     vcm_s           vcm     100
 
 * The clock and reset buffers of the bench have their own supply, so that
 * vdd carries the converter's current alone.
@@ -80,7 +84,7 @@ abr_out [d_track d_track_b d_reset d_reset_b d_comp_clk
 * ----------------------------------------------------------------------------
 * converter
 * ----------------------------------------------------------------------------
-xdut    vin vref vcm vdd vss track track_b reset reset_b comp_clk
+xdut    vin vref vcm vdd vdd_comparator vdd_clock vss track track_b reset reset_b comp_clk
 +       seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7
 +       seg8 seg9 seg10 seg11 seg12 seg13 seg14
 +       b5 b4 sub3 sub2 sub1 sub0 comp  sar_analog

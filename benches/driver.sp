@@ -62,7 +62,7 @@ rlow      low_s      low       1k
 * converter core: drivers on the dac_array plates
 * ----------------------------------------------------------------------------
 * comp_clk is held low (precharge) on the low net.
-xdut    vin vref vcm vdd vss track track_b reset reset_b low
+xdut    vin vref vcm vdd vdd vdd vss track track_b reset reset_b low
 +       seg0 low low low low low low high
 +       high high high high high high high
 +       low low low low low low comp  sar_analog

@@ -49,7 +49,7 @@ rclk      clk_s      comp_clk  1k
 * ----------------------------------------------------------------------------
 * converter core
 * ----------------------------------------------------------------------------
-xdut    vin vref vcm vdd vss track track_b reset reset_b comp_clk
+xdut    vin vref vcm vdd vdd vdd vss track track_b reset reset_b comp_clk
 +       bits bits bits bits bits bits bits bits
 +       bits bits bits bits bits bits bits
 +       bits bits bits bits bits bits comp  sar_analog

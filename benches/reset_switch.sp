@@ -64,7 +64,7 @@ rclk      clk_s      comp_clk  1k
 * ----------------------------------------------------------------------------
 * converter core: reset switch on the dac_array and the comparator input
 * ----------------------------------------------------------------------------
-xdut    vin vref vcm vdd vss track track_b reset reset_b comp_clk
+xdut    vin vref vcm vdd vdd vdd vss track track_b reset reset_b comp_clk
 +       main main main main main main main main
 +       main main main main main main main
 +       main main sub sub sub sub comp  sar_analog

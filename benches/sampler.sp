@@ -62,7 +62,7 @@ rclk      clk_s      comp_clk  1k
 * ----------------------------------------------------------------------------
 * converter core: samplers on the dac_array plates, T held by the reset switch
 * ----------------------------------------------------------------------------
-xdut    vin vref vcm vdd vss track track_b reset reset_b comp_clk
+xdut    vin vref vcm vdd vdd vdd vss track track_b reset reset_b comp_clk
 +       main main main main main main main main
 +       main main main main main main main
 +       main main sub sub sub sub comp  sar_analog

@@ -2,7 +2,9 @@
 * sar_analog.sp   converter analog core with its logic interface
 * ----------------------------------------------------------------------------
 
-.subckt sar_analog vin vref vcm vdd vss track track_b reset reset_b comp_clk
+* The comparator and its clock buffer have supply pins of their own, so that
+* their power is measured apart from the kit cells on vdd.
+.subckt sar_analog vin vref vcm vdd vdd_comparator vdd_clock vss track track_b reset reset_b comp_clk
 + seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7
 + seg8 seg9 seg10 seg11 seg12 seg13 seg14
 + b5 b4 sub3 sub2 sub1 sub0 comp
@@ -92,12 +94,12 @@ xb_track    track    vss vss vdd vdd  track_buf    sky130_fd_sc_hd__buf_4
 xb_track_b  track_b  vss vss vdd vdd  track_b_buf  sky130_fd_sc_hd__buf_4
 xb_reset    reset    vss vss vdd vdd  reset_buf    sky130_fd_sc_hd__buf_2
 xb_reset_b  reset_b  vss vss vdd vdd  reset_b_buf  sky130_fd_sc_hd__buf_2
-xb_clk      comp_clk vss vss vdd vdd  clk_buf      sky130_fd_sc_hd__buf_2
+xb_clk      comp_clk vss vss vdd_clock vdd_clock  clk_buf      sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------------
 * Comparator and output buffers
 * ----------------------------------------------------------------------------
-xcomp   top vcm clk_buf outp outn vdd vss  comparator
+xcomp   top vcm clk_buf outp outn vdd_comparator vss  comparator
 xo_p    outp vss vss vdd vdd  comp     sky130_fd_sc_hd__buf_1
 xo_n    outn vss vss vdd vdd  comp_n   sky130_fd_sc_hd__buf_1
 

@@ -49,7 +49,7 @@ rseg0     seg0_s     seg0      1k
 rlow      low_s      low       1k
 
 * track low (drivers enabled), track_b high, comp_clk low
-xdut    vin vref vcm vdd vss low vdd reset reset_b low
+xdut    vin vref vcm vdd vdd vdd vss low vdd reset reset_b low
 +       seg0 low low low low low low low
 +       low low low low low low low
 +       b5 b4 low low low low comp  sar_analog
