@@ -6,6 +6,20 @@ PYTHON ?= python3
 BUILD  := build
 
 # ----------------------------------------------------------------------------
+# Python packages
+# ----------------------------------------------------------------------------
+# The benches, the layout script and the tests import these, so every target
+# that runs them installs the pinned versions first.
+
+PACKAGES := $(BUILD)/requirements.installed
+
+all: $(PACKAGES)
+
+$(PACKAGES): requirements.txt | $(BUILD)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ----------------------------------------------------------------------------
 # logic for d_cosim
 # ----------------------------------------------------------------------------
 # ngspice's d_cosim loads the compiled design through its Icarus shim.
@@ -61,7 +75,7 @@ all: $(GDS)
 
 layout: $(GDS)
 
-$(GDS): layout/dac_array.py
+$(GDS): layout/dac_array.py $(PACKAGES)
 	$(PYTHON) layout/dac_array.py $@
 
 layout_png: $(GDS)
