@@ -11,7 +11,8 @@ from durable_segments.measure import MeasurementError, evaluate, trial_step
 
 @dataclass
 class Comparison:
-    theta: float
+    theta: float                # the transistors' threshold at this end of their bracket
+    model_theta: float          # the model's own trip point
     transistors: np.ndarray     # refined values, LSB
     model: np.ndarray
     differences: np.ndarray     # model less transistors
@@ -19,22 +20,41 @@ class Comparison:
     worst: int
 
 
-def compare_at(end, model_records, model_lsb):
-    """The model's refined values against the transistors' at one end of
-    their threshold bracket (an Evaluation of the transistor Result)."""
-    model = evaluate(model_records, end.theta, model_lsb).refined
-    differences = model - end.refined
+@dataclass
+class Trip:
+    model: float                # V at T, from vcm
+    bracket: tuple              # the transistors' lowest 1 and highest 0, V at T
+    lsb_t: float
+
+    @property
+    def from_ends_lsb(self):
+        return tuple((self.model - end) / self.lsb_t for end in self.bracket)
+
+    @property
+    def error_lsb(self):
+        """Distance from the model's trip point to the farther end of the
+        bracket, within which the transistors' own trip point may lie."""
+        return max(abs(distance) for distance in self.from_ends_lsb)
+
+
+def compare_at(end, model):
+    """The model's refined values (an Evaluation at its own trip point)
+    against the transistors' at one end of their threshold bracket."""
+    differences = model.refined - end.refined
     worst = int(np.argmax(np.abs(differences)))
-    return Comparison(end.theta, end.refined, model, differences, float(abs(differences[worst])), worst)
+    return Comparison(end.theta, model.theta, end.refined, model.refined, differences,
+                      float(abs(differences[worst])), worst)
 
 
-def compare(result, model_records):
+def compare(result, model_records, model_theta):
     """Refined values of the model against those of a transistor Result.
 
     Integer codes are not compared, because an input near a code edge can
-    convert one code apart on each side and still agree. Both sides are
-    refined with one threshold, taken at each end of the transistors' bracket,
-    and the larger difference is kept.
+    convert one code apart on each side and still agree. Each side is refined
+    at its own threshold: the model at the trip point that its parameters
+    give, the transistors at each end of their bracket, and the larger
+    difference is kept. A shared threshold would cancel any error in the
+    model's trip point.
     """
     transistor_records = result.conversions
     if len(model_records) != len(transistor_records):
@@ -45,5 +65,7 @@ def compare(result, model_records):
             raise MeasurementError(f"input {index}: model at {model.vin:.9g} V, "
                                    f"transistors at {transistor.vin:.9g} V")
     model_lsb = trial_step(model_records)
-    ends = [compare_at(end, model_records, model_lsb) for end in result.ends]
-    return max(ends, key=lambda end: end.largest), model_lsb
+    model = evaluate(model_records, model_theta, model_lsb)
+    ends = [compare_at(end, model) for end in result.ends]
+    trip = Trip(model_theta, result.bracket, result.lsb_t)
+    return max(ends, key=lambda end: end.largest), model_lsb, trip

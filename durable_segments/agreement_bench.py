@@ -39,11 +39,18 @@ def produce():
 
     model = Model(parameters, folder / "model")
     _, model_records = model.convert([record.vin for record in result.conversions])
-    comparison, model_lsb = compare(result, model_records)
+    comparison, model_lsb, trip = compare(result, model_records,
+                                          parameters["comparator_offset"])
 
     lines = [("max_error_lsb", f"{comparison.largest:.6g}"),
              ("worst_input", str(comparison.worst)),
              ("threshold_mv", f"{comparison.theta * 1e3:.6g}"),
+             ("bracket_low_mv", f"{trip.bracket[0] * 1e3:.6g}"),
+             ("bracket_high_mv", f"{trip.bracket[1] * 1e3:.6g}"),
+             ("model_trip_mv", f"{trip.model * 1e3:.6g}"),
+             ("trip_from_low_lsb", f"{trip.from_ends_lsb[0]:.6g}"),
+             ("trip_from_high_lsb", f"{trip.from_ends_lsb[1]:.6g}"),
+             ("trip_error_lsb", f"{trip.error_lsb:.6g}"),
              ("lsb_t_transistors_uv", f"{result.lsb_t * 1e6:.6g}"),
              ("lsb_t_model_uv", f"{model_lsb * 1e6:.6g}")]
     for index, (transistor, model_record) in enumerate(zip(result.conversions, model_records)):

@@ -107,7 +107,8 @@ CAPACITANCES = [*plate_figures("top", ALL_PLATES), "top_bridge", "top_total",
 # name: deck, figures it must print
 DECKS = {
     "comparator": ("parameters_comparator.sp",
-                   ["comparator_offset", "top_step_above", "bridge_step_above",
+                   ["comparator_offset", "comparator_offset_code50", "comparator_offset_code957",
+                    "top_step_above", "bridge_step_above",
                     "top_step_below", "bridge_step_below", "top_step_idle", "bridge_step_idle"]),
     "array":      ("parameters_array.sp", [*CAPACITANCES, "lone_bridge", "lone_term"]),
     "top":        ("parameters_top.sp", CAPACITANCES),
@@ -257,6 +258,8 @@ def derive(figures, vref, vcm):
     notes = [
         f"array alone: T to held nodes {array['top_total'] - main - array['top_bridge']:.6g} F, "
         f"B to held nodes less Ct {array['bridge_total'] - sub - array['bridge_top'] - array['lone_term']:.6g} F",
+        f"trip point {comparator['comparator_offset_code50']:.6g} V with the plates of code 50, "
+        f"{comparator['comparator_offset_code957']:.6g} V with those of code 957, mean taken",
         f"decision: T step {comparator['top_step_above']:.4g} V above the trip point, "
         f"{comparator['top_step_below']:.4g} V below, {comparator['top_step_idle']:.4g} V idle; "
         f"charge left on B {on_bridge:.4g} C",

@@ -94,7 +94,8 @@ def core_figures(top_rest, bridge_rest):
 def made_up_figures(top_step=1e-3, bridge_step=-2e-3, decision_step=4e-6):
     array = core_figures(TOP_ARRAY, NODE_B_ARRAY)
     array.update(lone_bridge=BRIDGE, lone_term=TERM)
-    comparator = {"comparator_offset": 1.5e-3,
+    comparator = {"comparator_offset": 1.5e-3, "comparator_offset_code50": 1.4e-3,
+                  "comparator_offset_code957": 1.6e-3,
                   "top_step_above": decision_step + 1e-7, "top_step_below": decision_step + 3e-7,
                   "top_step_idle": 2e-7, "bridge_step_above": 0.0, "bridge_step_below": 0.0,
                   "bridge_step_idle": 0.0}
