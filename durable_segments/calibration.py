@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from durable_segments.inl import CODES, SEGMENTS, RecordError
+from durable_segments.inl import CODES, OFFSET_SIGMA, SEGMENTS, RecordError, over_range
 from durable_segments.model import Model, Setting
 from durable_segments.tester import (PEAK_LIMIT, assign_one_ended, convert, identify,
                                      plate_value, positions_of, read_back, sensitivity,
@@ -17,7 +17,6 @@ from durable_segments.tester import (PEAK_LIMIT, assign_one_ended, convert, iden
 
 SEED         = 1
 UNIT_SIGMA   = 0.01     # relative, every unit capacitor
-OFFSET_SPAN  = 5e-3     # V, comparator offset drawn uniformly either side
 INL_NOISE    = 0.1      # LSB rms, added to the static record of the identification row
 SINE_SAMPLES = 2048
 SINE_CYCLES  = 67       # prime, so every sample falls on its own phase
@@ -29,11 +28,14 @@ SINE_LEVEL   = -0.5     # dBFS
 # ----------------------------------------------------------------------------
 
 def draw(parameters, rng):
+    """Units at 1% sigma, and the trip point about the corner's own. The
+    trip point takes the comparator_offset row's limit as its sigma, which
+    the row guarantees, so that no bench reads another's result."""
     drawn = dict(parameters)
     for name in sorted(parameters):
         if name.startswith("unit_"):
             drawn[name] *= 1 + UNIT_SIGMA * rng.standard_normal()
-    drawn["comparator_offset"] += rng.uniform(-OFFSET_SPAN, OFFSET_SPAN)
+    drawn["comparator_offset"] += OFFSET_SIGMA * rng.standard_normal()
     return drawn
 
 
@@ -80,6 +82,7 @@ class Draw:
     one_ended_peak: float       # LSB, static, after a one-ended fill
     sndr_db: float
     bisections: int             # checked static records that needed the model's bisection
+    offset_sigmas: float        # drawn trip point from the corner's own, in sigma
     refused: bool = False       # the tester refused the production record
 
     @property
@@ -96,6 +99,7 @@ def one_draw(parameters, matrix, folder, index, seed):
     drawn = draw(parameters, rng)
     model = Model(drawn, folder)
     truth = segment_deviations(drawn)
+    offset_sigmas = (drawn["comparator_offset"] - parameters["comparator_offset"]) / OFFSET_SIGMA
     noise_seed = (seed * 1000 + index) * 10 + 1
 
     # identification row: static test-mode INL plus record noise
@@ -118,7 +122,7 @@ def one_draw(parameters, matrix, folder, index, seed):
     except RecordError as error:
         print(f"calibration: draw {index} refused: {error}", file=sys.stderr)
         return Draw(identify_error, spread, np.nan, np.inf, np.inf, untrimmed.peak, np.inf,
-                    np.nan, bisected(static), refused=True)
+                    np.nan, bisected(static), offset_sigmas, refused=True)
     trimmed = static_record(model, Setting(remap=outcome.remap))
     filled = read_back(model, positions_of(assign_one_ended(outcome.identification.deviations)))
     one_ended = static_record(model, Setting(remap=filled), check=False)
@@ -131,7 +135,8 @@ def one_draw(parameters, matrix, folder, index, seed):
                 confirming_peak=outcome.confirming.peak,
                 trimmed_peak=trimmed.peak, untrimmed_peak=untrimmed.peak,
                 one_ended_peak=one_ended.peak, sndr_db=sndr_db(codes),
-                bisections=bisected(static) + bisected(trimmed))
+                bisections=bisected(static) + bisected(trimmed),
+                offset_sigmas=offset_sigmas)
 
 
 # ----------------------------------------------------------------------------
@@ -179,6 +184,9 @@ def calibrate(parameters, folder, draws=200, seed=SEED):
         "one_ended_yield_pct":         share(field("one_ended_peak")),
         "sndr_db_p10":                 float(np.nanpercentile(field("sndr_db"), 10)),
         "refused_draws":               int(field("refused").sum()),
+        "ramp_over_range_mv":          over_range(matrix.share) * 1e3,
+        "offset_sigma_mv":             OFFSET_SIGMA * 1e3,
+        "offset_drawn_max_sigmas":     float(np.abs(field("offset_sigmas")).max()),
         "level_bisections":            int(field("bisections").sum()),
         "draws":                       draws,
         "cpu_seconds":                 cpu_seconds() - begun,

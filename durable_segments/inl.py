@@ -14,7 +14,16 @@ TITLE       = "# durable-segments INL record"
 COLUMNS     = "code,inl_lsb"
 ENDPOINT    = 1e-6      # LSB, largest INL accepted at codes 0, 1 and 1023
 MIN_SAMPLES = 32        # ramp conversions per code of a production record
-OVER_RANGE  = 10e-3     # V, ramp beyond each end of the input range
+
+# ramp over-range
+# The trip point is measured at T, which follows the input by the sampling
+# array's share of T's capacitance, so the mean and four sigma of the
+# comparator_offset row's limit are divided by that share. The share comes
+# from the model's capacitances where they are at hand.
+TRIP_MEAN      = 0.34e-3        # V at T, mean trip point at tt
+OFFSET_SIGMA   = 2.5e-3         # V at T, comparator_offset row's limit
+OFFSET_SIGMAS  = 4
+SAMPLING_SHARE = 2182 / 2731    # fF, main array of all of T at tt
 
 
 class RecordError(ValueError):
@@ -55,10 +64,17 @@ def inl_from_levels(levels):
     return inl
 
 
-def ramp(lsb, samples=MIN_SAMPLES):
+def over_range(share=SAMPLING_SHARE):
+    """Input beyond each end of the range that a production ramp covers."""
+    if not 0 < share <= 1:
+        raise RecordError(f"sampling share {share} is not within 0 to 1")
+    return (TRIP_MEAN + OFFSET_SIGMAS * OFFSET_SIGMA) / share
+
+
+def ramp(lsb, share=SAMPLING_SHARE, samples=MIN_SAMPLES):
     """Start, stop and conversion count of a production ramp."""
-    start = -OVER_RANGE
-    stop = CODES * lsb + OVER_RANGE
+    start = -over_range(share)
+    stop = CODES * lsb + over_range(share)
     return start, stop, math.ceil(samples * (stop - start) / lsb) + 1
 
 

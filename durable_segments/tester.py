@@ -3,15 +3,17 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from durable_segments.inl import (CODES, SEGMENTS, Record, inl_from_histogram, inl_from_levels,
-                                  ramp, read_record, write_record)
+from durable_segments.inl import (CODES, SEGMENTS, Record, RecordError, inl_from_histogram,
+                                  inl_from_levels, over_range, ramp, read_record, write_record)
 from durable_segments.model import BITS, Model, ModelError, Setting
+from durable_segments.block_parameters import MAIN_PLATES, node_matrix, unit_names
 from durable_segments.block_parameters import read as read_parameters
 
 RAISE      = 1e-3       # relative raise of one plate for its column
@@ -52,6 +54,14 @@ def plate_names(parameters, plate):
 
 def plate_value(parameters, plate):
     return sum(parameters[name] for name in plate_names(parameters, plate))
+
+
+def sampling_share(parameters):
+    """Share of T's capacitance on the main array, with B floating, which
+    is T's step per volt of input."""
+    top, bridge, between = node_matrix(parameters)
+    main = sum(parameters[name] for name in unit_names(MAIN_PLATES))
+    return main / (top - between ** 2 / bridge)
 
 
 def raised(parameters, plate, factor=1 + RAISE):
@@ -225,11 +235,14 @@ def static_record(model, setting, check=True):
                    "comparator_noise": "off"})
 
 
-def production_record(model, setting):
-    """Code-density INL of a ramp past both ends, comparator noise on."""
+def production_record(model, setting, share=None):
+    """Code-density INL of a ramp past both ends, comparator noise on. The
+    over-range takes the sampling share from the model unless given."""
     if setting.noise_seed is None:
         raise TesterError("a production record is taken with the comparator noise on")
-    start, stop, conversions = ramp(model.lsb)
+    if share is None:
+        share = sampling_share(model.parameters)
+    start, stop, conversions = ramp(model.lsb, share)
     output, counts = model.histogram(start, stop, conversions, setting)
     samples = (conversions - 1) * model.lsb / (stop - start)
     return Record(inl_from_histogram(counts, start, stop, conversions), setting.test_mode,
@@ -252,6 +265,7 @@ class Sensitivity:
     singular: np.ndarray
     right: np.ndarray
     rank: int
+    share: float                # sampling share of the parameters, for the ramp
 
 
 def rank_at_drop(singular):
@@ -271,7 +285,8 @@ def sensitivity(parameters, folder):
     rank = rank_at_drop(singular)
     if rank != MODEL_RANK:
         raise TesterError(f"rank {rank} at the singular-value drop, the model's is {MODEL_RANK}")
-    return Sensitivity(matrix, nominal, left, singular, right.T, rank)
+    return Sensitivity(matrix, nominal, left, singular, right.T, rank,
+                       sampling_share(parameters))
 
 
 # ----------------------------------------------------------------------------
@@ -362,7 +377,16 @@ def write_pins(path, positions):
     lines = [PIN_TITLE, f"# remap = {remap_word(pins):015x}", PIN_COLUMNS]
     lines += [f"{segment},{position},{pin}"
               for segment, (position, pin) in enumerate(zip(positions, pins))]
-    Path(path).write_text("\n".join(lines) + "\n")
+
+    # A write cut short must not leave a pin file that reads as whole, so
+    # the file is written beside its place and then renamed into it.
+    path = Path(path)
+    partial = path.with_name(f".{path.name}.partial")
+    try:
+        partial.write_text("\n".join(lines) + "\n")
+        os.replace(partial, path)
+    finally:
+        partial.unlink(missing_ok=True)
     return remap_word(pins)
 
 
@@ -417,10 +441,20 @@ class Outcome:
         return self.confirming.peak <= PEAK_LIMIT
 
 
+def identification_record(path):
+    """A test-mode record taken with every pin 0, as the procedure takes it
+    before it writes any pins."""
+    record = read_record(path, test_mode=True)
+    if any(record.pins):
+        raise RecordError(f"{path}: record taken with pins {' '.join(map(str, record.pins))}, "
+                          f"an identification record is taken with every pin 0")
+    return record
+
+
 def assign_from_record(sensitivity, record_path, pin_path, assign=assign_two_ended):
     """Fit a test-mode record and write the pins of the new assignment. A
     record that is refused leaves the pin file unwritten."""
-    measured = read_record(record_path, test_mode=True)
+    measured = identification_record(record_path)
     identification = identify(sensitivity, measured.inl)
     order = assign(identification.deviations)
     write_pins(pin_path, positions_of(order))
@@ -429,17 +463,20 @@ def assign_from_record(sensitivity, record_path, pin_path, assign=assign_two_end
 
 def trim(model, sensitivity, folder, noise_seed, assign=assign_two_ended):
     """Production record in test mode, fit, assignment, pins and the
-    confirming record in normal mode."""
+    confirming record in normal mode. The ramps are set from the parameters
+    of the sensitivity, never from the part's own."""
     folder = Path(folder)
     for name in ("production_inl.csv", "pins.csv", "confirming_inl.csv"):
         (folder / name).unlink(missing_ok=True)
-    production = production_record(model, Setting(test_mode=True, noise_seed=noise_seed))
+    production = production_record(model, Setting(test_mode=True, noise_seed=noise_seed),
+                                   sensitivity.share)
     write_record(folder / "production_inl.csv", production)
     identification, order = assign_from_record(sensitivity, folder / "production_inl.csv",
                                                folder / "pins.csv", assign)
     remap = read_back(model, read_pins(folder / "pins.csv"))
 
-    confirming = production_record(model, Setting(remap=remap, noise_seed=noise_seed + 1))
+    confirming = production_record(model, Setting(remap=remap, noise_seed=noise_seed + 1),
+                                   sensitivity.share)
     write_record(folder / "confirming_inl.csv", confirming)
     return Outcome(identification, order, remap, production, confirming)
 
@@ -457,7 +494,9 @@ def run(parameter_file, folder, noise_seed):
     lines = [f"plates = {len(PLATES)}",
              f"rank = {matrix.rank}",
              f"singular_at_drop = {matrix.singular[matrix.rank - 1]:.4g}",
-             f"singular_below_drop = {matrix.singular[matrix.rank]:.4g}"]
+             f"singular_below_drop = {matrix.singular[matrix.rank]:.4g}",
+             f"sampling_share = {matrix.share:.4f}",
+             f"ramp_over_range_mv = {over_range(matrix.share) * 1e3:.3f}"]
 
     outcome = trim(model, matrix, folder, noise_seed)
     production = outcome.production

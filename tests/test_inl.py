@@ -7,8 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from durable_segments.inl import (CODES, Record, RecordError, inl_from_histogram,
-                                  inl_from_levels, ramp, read_record, write_record)
+from durable_segments.inl import (CODES, SAMPLING_SHARE, Record, RecordError,
+                                  inl_from_histogram, inl_from_levels, over_range, ramp,
+                                  read_record, write_record)
 
 CASES = Path(__file__).resolve().parent / "cases"
 LSB   = 1.2 / 1008
@@ -45,8 +46,18 @@ def test_endpoint_line_runs_through_codes_1_and_1023():
 
 def test_ramp_covers_both_ends_at_32_samples_a_code():
     start, stop, conversions = ramp(LSB)
-    assert start == pytest.approx(-10e-3) and stop == pytest.approx(CODES * LSB + 10e-3)
+    assert start == -over_range() and stop == pytest.approx(CODES * LSB + over_range())
     assert (conversions - 1) * LSB / (stop - start) >= 32
+
+
+def test_over_range_is_four_sigma_and_the_mean_at_the_input():
+    # 0.34 mV + 4 x 2.5 mV at T, over the 2182 of 2731 fF that sample
+    assert SAMPLING_SHARE == pytest.approx(0.799, abs=1e-3)
+    assert over_range() == pytest.approx(10.34e-3 / SAMPLING_SHARE)
+    assert 12.9e-3 < over_range() < 13.0e-3
+    assert over_range(1.0) == pytest.approx(10.34e-3)
+    with pytest.raises(RecordError, match="sampling share"):
+        over_range(0.0)
 
 
 @pytest.mark.parametrize("wide", [200, 600])

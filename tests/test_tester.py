@@ -8,18 +8,20 @@ import numpy as np
 import pytest
 
 from durable_segments import tester
-from durable_segments.calibration import calibrate, sine_inputs, sndr_db
-from durable_segments.inl import CODES, RecordError
+from durable_segments.calibration import calibrate, draw, sine_inputs, sndr_db
+from durable_segments.inl import (CODES, OFFSET_SIGMA, OFFSET_SIGMAS, TRIP_MEAN, RecordError,
+                                  over_range)
 from durable_segments.model import BINARY, Model, Setting, write_parameters
 from durable_segments.tester import (MODEL_RANK, RemapError, assign_from_record,
                                      assign_one_ended, assign_two_ended, identify,
                                      positions_of, positions_on, production_record, raised,
                                      rank_at_drop, read_back, read_parameters, read_pins,
-                                     remap_word, sensitivity, static_levels, static_record,
-                                     write_pins)
+                                     remap_word, sampling_share, sensitivity, static_levels,
+                                     static_record, trip_levels, write_pins)
 
 CASES   = Path(__file__).resolve().parent / "cases"
 IDEAL   = read_parameters(CASES / "model_ideal.txt")
+TYPICAL = read_parameters(CASES / "parameters_tt.txt")
 PLANTED = {"seg3": +0.006, "seg9": -0.004, "seg12": +0.0025}    # as in inl_good.csv
 
 
@@ -257,7 +259,50 @@ def test_calibration_figures_on_two_draws(tmp_path):
 
 
 def test_calibration_fails_when_every_record_is_refused(tmp_path):
-    # 15 mV of offset on top of the drawn 5 mV hides code 0 from the ramp
-    parameters = dict(IDEAL, comparator_offset=15e-3)
+    # 20 mV of offset hides code 0 from the ramp unless a draw takes off
+    # more than 3.5 sigma, which neither of these two does
+    parameters = dict(IDEAL, comparator_offset=20e-3)
     with pytest.raises(ValueError, match="refused the record of every one of 2 draws"):
         calibrate(parameters, tmp_path, draws=2)
+
+
+# ----------------------------------------------------------------------------
+# Comparator offset against the ramp's over-range
+# ----------------------------------------------------------------------------
+
+def test_sampling_share_is_the_slope_of_t_against_the_input(tmp_path):
+    model = Model(TYPICAL, tmp_path)
+    known = np.full(CODES, np.nan)
+    slope, _ = trip_levels(model, np.arange(1, CODES, 2) * model.lsb,
+                           Setting(test_mode=True), known)
+    assert -slope == pytest.approx(sampling_share(TYPICAL), rel=1e-9)
+    assert sampling_share(TYPICAL) == pytest.approx(0.80, abs=0.005)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_four_sigma_of_offset_and_the_mean_reach_both_end_codes(tmp_path, sign):
+    offset = sign * (TRIP_MEAN + OFFSET_SIGMAS * OFFSET_SIGMA)
+    model = Model(dict(TYPICAL, comparator_offset=offset), tmp_path)
+    record = production_record(model, Setting(test_mode=True, noise_seed=11))
+    assert float(record.notes["ramp_start_v"]) == pytest.approx(-over_range(
+        sampling_share(TYPICAL)), rel=1e-5)
+
+
+@pytest.mark.parametrize("sign, code", [(+1, 0), (-1, 1023)])
+def test_offset_beyond_the_over_range_is_refused(tmp_path, sign, code):
+    # Three codes past the over-range, referred back to T. An end code is
+    # lost from one to one and a half codes past it.
+    share = sampling_share(TYPICAL)
+    offset = sign * (over_range(share) + 3 * TYPICAL["vref"] / 1008) * share
+    model = Model(dict(TYPICAL, comparator_offset=offset), tmp_path)
+    with pytest.raises(RecordError, match=f"never reached code {code}"):
+        production_record(model, Setting(test_mode=True, noise_seed=11))
+
+
+def test_calibration_draws_the_offset_from_the_row_limit_about_its_own():
+    own = TYPICAL["comparator_offset"]
+    offsets = np.array([draw(TYPICAL, np.random.default_rng([1, index]))["comparator_offset"]
+                        for index in range(2000)])
+    assert np.mean(offsets) == pytest.approx(own, abs=0.1e-3)
+    assert np.std(offsets) == pytest.approx(OFFSET_SIGMA, rel=0.05)
+    assert np.abs(offsets - own).max() > 3 * OFFSET_SIGMA
