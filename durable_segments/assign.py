@@ -41,7 +41,9 @@ def run(parameter_file, record_file, pin_file):
     identification = identify(matrix, measured.inl)
     order = assign_two_ended(identification.deviations)
     positions = positions_of(order)
-    word = write_pins(pin_file, positions)
+    word = write_pins(pin_file, positions,
+                      {"record": record_file, "parameters": parameter_file,
+                       "residual_ratio": f"{identification.residual_ratio:.4f}"})
 
     deviations = identification.deviations * 100
     lines = [f"rank = {matrix.rank}",

@@ -370,11 +370,14 @@ PIN_TITLE   = "# durable-segments remap pins"
 PIN_COLUMNS = "segment,position,pin"
 
 
-def write_pins(path, positions):
-    """Write the pins for the positions of the physical segments; a map that
-    is not a permutation is refused before anything is written."""
+def write_pins(path, positions, notes=None):
+    """Write the pins for the positions of the physical segments, with notes
+    as '# name = value' lines; a map that is not a permutation is refused
+    before anything is written."""
     pins = pins_of(positions)
-    lines = [PIN_TITLE, f"# remap = {remap_word(pins):015x}", PIN_COLUMNS]
+    lines = [PIN_TITLE, f"# remap = {remap_word(pins):015x}"]
+    lines += [f"# {name} = {value}" for name, value in (notes or {}).items()]
+    lines.append(PIN_COLUMNS)
     lines += [f"{segment},{position},{pin}"
               for segment, (position, pin) in enumerate(zip(positions, pins))]
 
@@ -394,12 +397,20 @@ def read_pins(path):
     """Positions of the physical segments from a pin file."""
     text = Path(path).read_text()
     lines = text.split("\n")
-    if not text.endswith("\n") or len(lines) != SEGMENTS + 4:
-        raise RemapError(f"{path}: truncated or overlong pin file")
-    if lines[0] != PIN_TITLE or not lines[1].startswith("# remap = ") or lines[2] != PIN_COLUMNS:
+    if not text.endswith("\n"):
+        raise RemapError(f"{path}: truncated pin file, the last line has no end")
+    if len(lines) < 3 or lines[0] != PIN_TITLE or not lines[1].startswith("# remap = "):
         raise RemapError(f"{path}: no pin file header")
+    columns = 2
+    while columns < len(lines) and lines[columns].startswith("#"):
+        columns += 1
+    if columns == len(lines) or lines[columns] != PIN_COLUMNS:
+        raise RemapError(f"{path}: no column line {PIN_COLUMNS!r} after the header")
+    rows = lines[columns + 1:-1]
+    if len(rows) != SEGMENTS:
+        raise RemapError(f"{path}: {len(rows)} rows, expected {SEGMENTS}")
     positions, pins = [], []
-    for segment, line in enumerate(lines[3:-1]):
+    for segment, line in enumerate(rows):
         try:
             fields = [int(field) for field in line.split(",")]
         except ValueError:

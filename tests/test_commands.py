@@ -74,8 +74,8 @@ def test_assign_writes_the_pins_of_the_planted_part(tmp_path):
     assert deviations[0] == pytest.approx(-mean, abs=0.002)
 
     # the pins are those the confirming case was taken with
-    assert (tmp_path / "pins.csv").read_text() == (CASES / "pins_good.csv").read_text()
     assert read_pins(tmp_path / "pins.csv") == read_pins(CASES / "pins_good.csv")
+    assert "# record = " in (tmp_path / "pins.csv").read_text()
     assert printed["pins"] == "11 0 4 11 1 5 5 10 1 14 8 5 8 1 4"
 
 
@@ -157,7 +157,7 @@ def test_assigned_part_passes_its_confirming_record(tmp_path):
 def test_part_over_the_limit_fails_its_confirming_record(tmp_path):
     # seg7 is 5% high, 3.2 LSB, which no assignment hides
     assert assign(CASES / "inl_over_test.csv", tmp_path / "pins.csv").returncode == 0
-    assert (tmp_path / "pins.csv").read_text() == (CASES / "pins_over.csv").read_text()
+    assert read_pins(tmp_path / "pins.csv") == read_pins(CASES / "pins_over.csv")
     run = confirm(CASES / "inl_over_confirming.csv", tmp_path / "pins.csv")
     assert run.returncode == 1
     assert figures(run)["confirmed"] == "0" and float(figures(run)["peak_inl_lsb"]) > 1.0
@@ -192,6 +192,20 @@ def test_confirm_refuses_a_pin_file_that_is_not_a_permutation(tmp_path):
     run = confirm(CASES / "inl_good_confirming.csv", tmp_path / "pins.csv")
     assert run.returncode == 2
     assert "position 11 given to more than one segment" in run.stderr
+
+
+@pytest.mark.parametrize("cut, message", [("last_row", "14 rows, expected 15"),
+                                          ("last_end", "the last line has no end")])
+def test_confirm_refuses_a_truncated_pin_file(tmp_path, cut, message):
+    text = (CASES / "pins_good.csv").read_text()
+    if cut == "last_row":
+        text = text[:text.rindex("\n", 0, -1) + 1]
+    else:
+        text = text[:-1]
+    (tmp_path / "pins.csv").write_text(text)
+    run = confirm(CASES / "inl_good_confirming.csv", tmp_path / "pins.csv")
+    assert run.returncode == 2
+    assert message in run.stderr
 
 
 def test_confirm_refuses_a_missing_pin_file(tmp_path):

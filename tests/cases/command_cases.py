@@ -49,7 +49,8 @@ def trimmed(name, plates, matrix, test_record=None):
         write_record(test_record, record(model, Setting(test_mode=True), plates))
     measured = identification_record(test_record)
     positions = positions_of(assign_two_ended(identify(matrix, measured.inl).deviations))
-    write_pins(CASES / f"pins_{name}.csv", positions)
+    write_pins(CASES / f"pins_{name}.csv", positions,
+               {"generator": GENERATOR, "record": test_record.relative_to(ROOT)})
     confirming = record(model, Setting(remap=read_back(model, positions)), plates)
     write_record(CASES / f"inl_{name}_confirming.csv", confirming)
     return positions
