@@ -212,3 +212,25 @@ def test_confirm_refuses_a_missing_pin_file(tmp_path):
     run = confirm(CASES / "inl_good_confirming.csv", tmp_path / "pins.csv")
     assert run.returncode == 2
     assert "No such file" in run.stderr
+
+
+# ----------------------------------------------------------------------------
+# Against the whole procedure on the model
+# ----------------------------------------------------------------------------
+
+def test_commands_agree_with_the_procedure_on_its_own_records(tmp_path):
+    folder = tmp_path / "procedure"
+    run = command("tester", CASES / "parameters_tt.txt", "--folder", folder)
+    assert run.returncode == 0, run.stderr
+    procedure = figures(run)
+
+    run = assign(folder / "production_inl.csv", tmp_path / "pins.csv",
+                 parameters=CASES / "parameters_tt.txt")
+    assert run.returncode == 0, run.stderr
+    assert figures(run)["order"] == procedure["order"]
+    assert figures(run)["residual_ratio"] == procedure["residual_ratio"]
+    assert read_pins(tmp_path / "pins.csv") == read_pins(folder / "pins.csv")
+
+    run = confirm(folder / "confirming_inl.csv", tmp_path / "pins.csv")
+    assert run.returncode == 0, run.stderr
+    assert figures(run)["peak_inl_lsb"] == procedure["confirming_peak_inl_lsb"]
