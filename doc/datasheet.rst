@@ -157,7 +157,7 @@ The tester procedure (durable_segments/tester.py) runs as follows.
 
 1. The sensitivity matrix is built from the real-number model in test mode, with one static INL column for each of 23 capacitors (the fifteen segments, b5, b4, the four sub-DAC plates, Cb and Ct) raised by 0.1%.
 2. Its singular values are taken, and the rank is set at the largest drop between neighbours. It must equal the model's rank of 20 (21 switched plate weights, less the gain that the endpoint line takes out), or the procedure stops.
-3. The tester sets test_mode and clears the pins, then takes an INL record from a ramp that runs from 10 mV below zero to 10 mV above full scale at no fewer than 32 samples a code, so that a 4-sigma comparator offset cannot hide an end code.
+3. The tester sets test_mode and clears the pins, then takes an INL record from a ramp that runs 12.9 mV below zero to 12.9 mV above full scale at no fewer than 32 samples a code (the mean trip point plus four times the 2.5 mV offset sigma, both referred to the input), so that a 4-sigma comparator offset cannot hide an end code.
 4. The minimum-norm fit of the record gives each capacitor's deviation from their mean, and the residual ratio is printed.
 5. The segments are assigned greedily from both ends at once. Segment 1 takes the capacitor that keeps its running sum of deviation smallest, then segment 15 does the same from the top, and so on inwards.
 6. The assignment is checked to be a permutation, written as the fifteen pins, read back from the converter and compared.

@@ -60,8 +60,8 @@ A finding whose part is not built yet says so, and its part stands in signoff/pe
    * - R9
      - A 5 mV comparator offset hides the end codes from a ramp that starts at 0 V.
      - can block trim_yield
-     - The ramp runs from 10 mV below zero to 10 mV above full scale, and the model draws the offset over 5 mV either side.
-     - The comparator_offset row holds the trip point's sigma within 2.5 mV, so four sigma fits the over-range. The calibration bench draws the offset uniformly over 5 mV either side on top of the corner's own, and a refused record counts against the yield. It printed refused_draws = 0 at every corner.
+     - The ramp runs past each end of the range by the mean trip point plus four times the comparator_offset row's 2.5 mV sigma limit, both referred to the input (12.9 mV at tt), and the model draws the offset from a Gaussian of that sigma (finding D3).
+     - The comparator_offset row holds the trip point's sigma within 2.5 mV at T, so four sigma at the input fits the over-range. The calibration bench draws the offset from a Gaussian of 2.5 mV sigma about the corner's own trip point, and a refused record counts against the yield (refused_draws). tests/test_tester.py passes a draw at four sigma plus the mean at both ends and refuses one three codes beyond the over-range.
    * - R10
      - The sampler and vcm reset barely conduct at ss_cold.
      - degrades settling

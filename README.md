@@ -187,9 +187,16 @@ make test_mode    # the whole ADC in test mode on transistors at typical
 make plots        # the datasheet's curves, from a whole sign-off run in build/
 ```
 
+On a production tester the pins are set from a measured record, and the confirming record is judged, by the two commands below. Each refuses a bad record, pin file or parameter file with its reason and writes nothing.
+
+```
+python3 -m durable_segments.assign PARAMETERS RECORD --pins PINS   # test-mode record to pin file
+python3 -m durable_segments.confirm RECORD --pins PINS             # normal-mode record, exit 0 pass, 1 fail
+```
+
 The tester runs on a parameter file with `python3 -m durable_segments.tester PARAMETERS --folder DIR`, and the calibration draws with `python3 -m durable_segments.calibration_bench --parameters PARAMETERS --folder DIR`.
 
-Python needs numpy, pytest and gdstk, which `.ci/run` installs. `make plots` also needs scipy and matplotlib.
+The Python packages that the build, benches and tests import are pinned in requirements.txt, which `make` installs before the first target that needs them and `.ci/run` installs too. `make plots` also needs scipy and matplotlib.
 
 ## 8 Sign-off
 
