@@ -180,3 +180,33 @@ The test that fits planted deviations from a production record first allowed 0.0
 The first CI run of the agreement bench in a fresh clone under /tmp/tmp.2jDCFR8TC1 refused every corner with no valid edge, and the power bench printed -0.018 uW of analog power.
 ngspice lowercases the netlist, quoted paths too, so d_cosim looked for the logic under /tmp/tmp.2jdcfr8tc1 and ran with its outputs stuck, printing only a warning. The local runs lay under a lowercase path and never showed it.
 The shared deck runner now links each project file that a deck names into the run folder under a lowercase name, and a deck whose co-simulation cannot load its design fails.
+
+24. Clocking of the power revision
+----------------------------------
+
+The flow's power report gave the logic 2.08 uW at tt, of which 0.65 uW went to the clock tree and gates and 0.44 uW to ten flip-flops clocked on every edge.
+The logic now has three sinks of its own on the free-running clock: the first stage of a ripple frame counter, the reset register, and the comp_clk gate, beside the OR gates of the gated clocks.
+The counter runs one state ahead of the cycle (0 in reset and in cycle 15, 1 in cycle 0) and ripples just after each rising edge.
+A decode of an even count can pulse while it ripples, so decodes drive only gate enables, which are sampled at falling edges, and outputs in which a register masks them.
+Each SAR bit has its own gated clock with three falling edges a frame (reload in cycle 11, trial, decision). The MSB reloads to one, its trial, so it has two.
+While rst_n is low every gate passes clk, so every register takes its reset value on clock edges even when rst_n has been low since power-up.
+The code is taken at the falling edge of cycle 10, together with the last decision, and valid is high in cycle 11.
+No SAR or code register is clocked by comp.
+
+The clocks that STA needs are listed in the table below.
+
+========================  ==================================================  =====================================
+Clock                     Defined on                                          Waveform
+========================  ==================================================  =====================================
+clk                       port clk                                            1250 ns
+count0                    output of the counter's first stage                 clk divided by two, edges 1 3 5
+count1, count2, count3    output of each later stage                          its master divided by two, edges 2 4 6
+phase_clock               output of its gate                                  clk, combinational (cycles 0, 10, 12)
+sar_clock0 to sar_clock9  output of each bit's gate                           clk, combinational
+code_clock                output of its gate                                  clk, combinational (cycle 10)
+comp_clk                  port comp_clk                                       clk, combinational
+========================  ==================================================  =====================================
+
+The remap pins and test_mode are static while converting, so paths from them are false.
+The drivers, sampler and reset switch have no hold requirement, so the outputs carry no hold check and get no delay cells.
+Each gate's enable must change while clk is high, which the flow checks as a clock-gating check.
