@@ -24,90 +24,124 @@ module sar_control (
   output logic        remap_error
 );
 
-  localparam logic [3:0] LAST   = 4'd10;
-  localparam logic [3:0] OUTPUT = 4'd11;
-  localparam logic [9:0] TRIAL  = 10'b10_0000_0000;
-
   // --------------------------------------------------------------------------
   // Frame counter
   // --------------------------------------------------------------------------
+  // A ripple counter, one state ahead of the cycle: 0 in reset and in cycle
+  // 15, 1 in cycle 0, 12 in cycle 11. Only count[0] sees every clock edge.
+  // The counter ripples just after each rising edge, and a decode of an even
+  // count can pulse while it does, so decodes feed only gate enables that
+  // are sampled at falling edges, or outputs whose other inputs mask them.
 
-  logic [3:0] cycle;
+  logic [3:0] count;
+  logic       first_stage;
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) cycle <= 4'd15;
-    else        cycle <= cycle + 4'd1;
+    if (!rst_n) first_stage <= 1'b0;
+    else        first_stage <= ~first_stage;
+
+  assign count[0] = first_stage;
+
+  // Each stage resets to 0, so with rst_n held from power-up the reset edge
+  // of one stage (x to 0) clocks the next in simulation.
+  for (genvar k = 1; k < 4; k++) begin : ripple
+    logic stage;
+
+    always_ff @(negedge count[k-1] or negedge rst_n)
+      if (!rst_n) stage <= 1'b0;
+      else        stage <= ~stage;
+
+    assign count[k] = stage;
+  end
+
+  localparam logic [3:0] FIRST  = 4'd1;    // cycle 0
+  localparam logic [3:0] LAST   = 4'd11;   // cycle 10, last decision
+  localparam logic [3:0] OUTPUT = 4'd12;   // cycle 11, reload
+  localparam logic [3:0] SETTLE = 4'd13;   // cycle 12
 
   // --------------------------------------------------------------------------
-  // Phase registers
+  // Phases
   // --------------------------------------------------------------------------
+  // reset is the one phase register on the free-running clock, high in
+  // cycles 11 to 15. convert (comp_clk enable, falling edges 0 to 10) and
+  // window (falling edges 10 to 12) change only at falling edges of their own
+  // gated clock, which runs in cycles 0, 10 and 12, and follows clk in reset.
 
-  logic held;          // sampler open, falling edges 0 to 11
-  logic convert;       // comp_clk enable, falling edges 0 to 10
-  logic sar_enable;    // SAR register clock enable, cycles 1 to 11
-  logic code_enable;   // output register clock enable, around edge 11
-  logic sar_clk;
-  logic code_clk;
+  logic convert;
+  logic window;
+  logic phase_clock;
 
-  // sar_enable is set in reset, so that sar_clk follows clk and the SAR
-  // register takes its reset value on clock edges even when rst_n has been
-  // low since power-up and never fell. It clears on the first rising edge.
   always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) reset <= 1'b1;
+    else        reset <= count >= LAST;
+
+  clock_gate phase_gate (
+    .clk, .enable(~rst_n | count == FIRST | count == LAST | count == SETTLE),
+    .gated(phase_clock));
+
+  always_ff @(negedge phase_clock or negedge rst_n)
     if (!rst_n) begin
-      reset      <= 1'b1;
-      sar_enable <= 1'b1;
-      valid      <= 1'b0;
+      convert <= 1'b0;
+      window  <= 1'b0;
     end else begin
-      reset      <= cycle >= LAST && cycle != 4'd15;
-      sar_enable <= cycle <= LAST;
-      valid      <= cycle == LAST;
+      convert <= count == FIRST;
+      window  <= count == LAST;
     end
 
-  always_ff @(negedge clk or negedge rst_n)
-    if (!rst_n) begin
-      held        <= 1'b0;
-      convert     <= 1'b0;
-      code_enable <= 1'b0;
-    end else begin
-      held        <= cycle <= LAST;
-      convert     <= cycle <  LAST;
-      code_enable <= cycle == LAST;
-    end
-
-  // Each OR/AND pair below is glitch-free only because its enable changes in
-  // the clock phase that holds the gate output still.
-  assign track    = reset | ~held;
+  // The count of cycle 10 is odd, so its decode never pulses. In cycles 11 to
+  // 15 reset holds track high while the counter ripples through it.
+  assign track    = reset | ~(convert | count == LAST);
   assign track_b  = ~track;
   assign reset_b  = ~reset;
   assign comp_clk = clk & convert;
-  assign sar_clk  = clk | ~sar_enable;
-  assign code_clk = clk & code_enable;
+
+  // valid rises with reset and falls when count[0] rises at cycle 12. window
+  // is low in cycles 13 and 15, where count[0] is low again.
+  assign valid = reset & window & ~count[0];
 
   // --------------------------------------------------------------------------
   // SAR register
   // --------------------------------------------------------------------------
+  // Bit i has its own gated clock with three falling edges a frame: reload
+  // in cycle 11, trial in cycle 9 - i and decision in cycle 10 - i. The MSB
+  // is reloaded to one, which is its trial, so it needs two.
 
-  // Bit i is decided on the falling edge of cycle 10 - i, and the next trial
-  // is set on the same edge. The MSB trial is loaded on the falling edge of
-  // cycle 11, after the code has been taken, so it is in place well before
-  // the drivers are enabled in cycle 0.
   logic [9:0] sar;
 
-  always_ff @(negedge sar_clk or negedge rst_n)
-    if (!rst_n)
-      sar <= TRIAL;
-    else if (cycle == OUTPUT)
-      sar <= TRIAL;
-    else
-      for (int i = 0; i < 10; i++)
-        if (cycle == LAST - 4'(i))
-          sar[i] <= ~comp;
-        else if (i < 9 && cycle == LAST - 4'(i + 1))
-          sar[i] <= 1'b1;
+  for (genvar i = 0; i < 10; i++) begin : slice
+    localparam logic [3:0] TRIAL  = 4'(10 - i);
+    localparam logic [3:0] DECIDE = 4'(11 - i);
+    localparam bit         MSB    = i == 9;
 
-  always_ff @(posedge code_clk or negedge rst_n)
+    logic enable;
+    logic clock;
+    logic next;
+    logic decision;
+
+    assign enable = ~rst_n | count == OUTPUT | count == DECIDE | (!MSB && count == TRIAL);
+    assign next   = count == DECIDE ? ~comp : MSB || count == TRIAL;
+
+    clock_gate gate (.clk, .enable, .gated(clock));
+
+    always_ff @(negedge clock or negedge rst_n)
+      if (!rst_n) decision <= MSB;
+      else        decision <= next;
+
+    assign sar[i] = decision;
+  end
+
+  // The code is taken with the last decision, at the falling edge of cycle 10
+  logic code_clock;
+
+  clock_gate code_gate (.clk, .enable(~rst_n | count == LAST), .gated(code_clock));
+
+  always_ff @(negedge code_clock or negedge rst_n)
     if (!rst_n) code <= '0;
-    else        code <= sar;
+    else        code <= {sar[9:1], ~comp};
+
+  assign b5  = sar[5];
+  assign b4  = sar[4];
+  assign sub = sar[3:0] & {4{~reset}};
 
   // --------------------------------------------------------------------------
   // Remap check
@@ -134,29 +168,77 @@ module sar_control (
   // --------------------------------------------------------------------------
   // Segment decoder
   // --------------------------------------------------------------------------
+  // In normal mode positions 7 to 14 are all on exactly when the MSB is set,
+  // and positions 0 to 6 take a thermometer of the three bits below it,
+  // counted from the other end when the MSB is set. A change of the MSBs
+  // thus moves at most eight nets into the static selection. The test-mode
+  // thermometer is fed through test_mode, so it stays still in normal mode.
 
-  logic [3:0] segments;
-  logic       upper;
-  logic       use_map;
-  logic [4:0] bound;
-  logic [3:0] place [15];
+  logic [3:0]  segments;
+  logic [3:0]  segments_test;
+  logic [6:0]  lower;
+  logic [14:0] thermometer;
+  logic        use_map;
 
-  assign segments = sar[9:6];
-  assign upper    = ~test_mode & segments[3];
-  assign use_map  = ~test_mode & ~remap_error;
-  assign bound    = 5'(segments) + 5'(upper);
+  assign segments      = sar[9:6];
+  assign segments_test = segments & {4{test_mode}};
+  assign use_map       = ~test_mode & ~remap_error;
 
-  // Position p is on for p < s. Above mid-scale in normal mode it is on for
-  // p >= 15 - s, which is the same as ~p < s + 1. One comparison a segment is
-  // smaller than a selection from the thermometer vector.
-  always_comb
-    for (int j = 0; j < 15; j++) begin
-      place[j] = (use_map ? position[j] : 4'(j)) ^ {4{upper}};
-      seg[j]   = 5'(place[j]) < bound;
-    end
+  for (genvar p = 0; p < 7; p++) begin : low_position
+    assign lower[p] = segments[3] ? segments[2:0] >= 3'(7 - p) : segments[2:0] > 3'(p);
+  end
 
-  assign b5  = sar[5];
-  assign b4  = sar[4];
-  assign sub = reset ? 4'd0 : sar[3:0];
+  for (genvar p = 0; p < 15; p++) begin : test_position
+    assign thermometer[p] = segments_test > 4'(p);
+  end
+
+  for (genvar j = 0; j < 15; j++) begin : segment
+    segment_select select (
+      .place(use_map ? position[j] : 4'(j)), .test_mode, .upper(segments[3]), .lower,
+      .test(thermometer[j]), .on(seg[j]));
+  end
+
+endmodule
+
+// verilator lint_off DECLFILENAME
+
+// ----------------------------------------------------------------------------
+// Clock gate
+// ----------------------------------------------------------------------------
+// Passes the falling edges of clk while enable is high. enable changes just
+// after a rising edge, while clk holds the output high, so the output never
+// pulses. Kept as its own module in synthesis, so that it stays one OR gate.
+
+(* keep_hierarchy *)
+module clock_gate (
+  input  logic clk,
+  input  logic enable,
+  output logic gated
+);
+
+  assign gated = clk | ~enable;
+
+endmodule
+
+// ----------------------------------------------------------------------------
+// Segment select
+// ----------------------------------------------------------------------------
+// One segment's logical position is static, so a change of the MSBs reaches
+// a segment only through the one input that the position selects.
+
+(* keep_hierarchy *)
+module segment_select (
+  input  logic [3:0] place,
+  input  logic       test_mode,
+  input  logic       upper,
+  input  logic [6:0] lower,
+  input  logic       test,
+  output logic       on
+);
+
+  logic normal;
+
+  assign normal = place[3] || place[2:0] == 3'd7 ? upper : lower[place[2:0]];
+  assign on     = test_mode ? test : normal;
 
 endmodule

@@ -112,8 +112,9 @@ module reset_tb;
 
     release_and_convert("after release");
 
-    // asserted in cycle 5 of a conversion, between edges
-    wait (dut.cycle == 4'd5);
+    // asserted in cycle 5 of a conversion, between edges; valid marks cycle 11
+    @(posedge valid);
+    cycles(FRAME - 11 + 5);
     @(negedge clk);
     #(PERIOD / 8) rst_n = 1'b0;
     phase = "asserted mid-conversion";
