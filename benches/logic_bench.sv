@@ -134,12 +134,11 @@ module logic_bench;
   // the next frame. With ideal capacitors an input in the middle of code k
   // converts to k whatever the map, since every segment weighs the same.
 
-  task automatic convert(int expected, string name);
-    vin = (real'(expected) + 0.5) * LSB;
+  task automatic convert_at(real volts, int expected, string name);
+    vin = volts;
     @(posedge valid);
     #1;
-    check(code == 10'(expected), $sformatf("%s: code %0d at the middle of code %0d",
-                                           name, code, expected));
+    check(code == 10'(expected), $sformatf("%s: code %0d, expected %0d", name, code, expected));
     check(seg == expected_seg(code[9:6], test_mode, remap),
           $sformatf("%s: code %0d drives segments %h, expected %h", name, code, seg,
                     expected_seg(code[9:6], test_mode, remap)));
@@ -147,6 +146,10 @@ module logic_bench;
     check(sub == 4'd0, $sformatf("%s: sub drivers %b while tracking", name, sub));
     check(remap_error == !permutation(remap),
           $sformatf("%s: remap_error %b for pins %h", name, remap_error, remap));
+  endtask
+
+  task automatic convert(int expected, string name);
+    convert_at((real'(expected) + 0.5) * LSB, expected, name);
   endtask
 
   // Every segment code, then the end codes and both sides of mid-scale
@@ -159,6 +162,24 @@ module logic_bench;
       convert(SEGMENT * segments + 32, name);
     foreach (EDGES[index])
       convert(EDGES[index], name);
+  endtask
+
+  // --------------------------------------------------------------------------
+  // Decisions that repeat the last one
+  // --------------------------------------------------------------------------
+  // A bit must take its decision from clk even when comp does not change:
+  // at 0.95 vref after a conversion that ended on comp = 0 the first
+  // decisions repeat it (a register clocked by comp reads 512). A bit must
+  // also be cleared before its own trial: at 705 LSB a register without the
+  // reload edge reads 768.
+
+  task automatic repeated_decisions();
+    test_mode = 1'b0;
+    remap     = '0;
+    convert(1023, "full scale, ending on comp = 0");
+    check(!comp, "the conversion at full scale ended on comp = 1");
+    convert_at(0.95 * VREF, 957, "0.95 vref after comp = 0");
+    convert(705, "705 LSB");
   endtask
 
   // --------------------------------------------------------------------------
@@ -192,6 +213,7 @@ module logic_bench;
     @(posedge valid);
     running = 1'b1;
 
+    repeated_decisions();
     sweep(1'b0, '0,                 "normal, pins unprogrammed");
     sweep(1'b0, pins_for(reversed), "normal, reversed map");
     sweep(1'b0, pins_for(shuffled), "normal, shuffled map");
