@@ -90,6 +90,17 @@ def worst_slacks(text, source="timing log"):
     return slacks["max"], slacks["min"]
 
 
+def unconstrained_endpoints(text, source="timing log"):
+    """Count of endpoints with no timing check, as timing.tcl prints it."""
+    counts = re.findall(r"^unconstrained_endpoints\b(.*)$", text, re.MULTILINE)
+    if len(counts) != 1:
+        raise ReportError(f"{source}: expected one unconstrained_endpoints line, found {len(counts)}")
+    value = counts[0].strip()
+    if not re.fullmatch(r"\d+", value):
+        raise ReportError(f"{source}: unconstrained_endpoints is {value!r}, not a count")
+    return int(value)
+
+
 def power_uw(text, source=POWER_REPORT):
     """Total power in uW from report_power, with every pin's activity from the run."""
     annotated = re.search(r"^unannotated\s+(\d+)\s*$", text, re.MULTILINE)

@@ -30,8 +30,9 @@ module sar_control (
   // A ripple counter, one state ahead of the cycle: 0 in reset and in cycle
   // 15, 1 in cycle 0, 12 in cycle 11. Only count[0] sees every clock edge.
   // The counter ripples just after each rising edge, and a decode of an even
-  // count can pulse while it does, so decodes feed only gate enables that
-  // are sampled at falling edges, or outputs whose other inputs mask them.
+  // count can pulse while it does, so decodes feed only gate inputs that
+  // must hold still across falling edges, or outputs whose other inputs mask
+  // them.
 
   logic [3:0] count;
   logic       first_stage;
@@ -54,10 +55,21 @@ module sar_control (
     assign count[k] = stage;
   end
 
-  localparam logic [3:0] FIRST  = 4'd1;    // cycle 0
-  localparam logic [3:0] LAST   = 4'd11;   // cycle 10, last decision
-  localparam logic [3:0] OUTPUT = 4'd12;   // cycle 11, reload
-  localparam logic [3:0] SETTLE = 4'd13;   // cycle 12
+  localparam int FIRST  = 1;    // cycle 0
+  localparam int LAST   = 11;   // cycle 10, last decision
+  localparam int OUTPUT = 12;   // cycle 11, reload
+  localparam int SETTLE = 13;   // cycle 12
+
+  // Count decodes from two predecoded halves, so that count[0] reaches only
+  // the predecode, its own stage and the next, and each low line four gates
+  logic [3:0]  low;
+  logic [3:0]  high;
+  logic [15:0] at;
+
+  predecode low_half  (.pair(count[1:0]), .one_hot(low));
+  predecode high_half (.pair(count[3:2]), .one_hot(high));
+
+  count_decode decode (.low, .high, .at);
 
   // --------------------------------------------------------------------------
   // Phases
@@ -73,57 +85,78 @@ module sar_control (
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) reset <= 1'b1;
-    else        reset <= count >= LAST;
+    else        reset <= high[2] & low[3] | high[3];
 
   clock_gate phase_gate (
-    .clk, .enable(~rst_n | count == FIRST | count == LAST | count == SETTLE),
-    .gated(phase_clock));
+    .clk, .idle(rst_n & ~(at[FIRST] | at[LAST] | at[SETTLE])), .gated(phase_clock));
 
-  always_ff @(negedge phase_clock or negedge rst_n)
+  always_ff @(posedge phase_clock or negedge rst_n)
     if (!rst_n) begin
       convert <= 1'b0;
       window  <= 1'b0;
     end else begin
-      convert <= count == FIRST;
-      window  <= count == LAST;
+      convert <= at[FIRST];
+      window  <= at[LAST];
     end
 
   // The count of cycle 10 is odd, so its decode never pulses. In cycles 11 to
   // 15 reset holds track high while the counter ripples through it.
-  assign track    = reset | ~(convert | count == LAST);
+  assign track    = reset | ~(convert | at[LAST]);
   assign track_b  = ~track;
   assign reset_b  = ~reset;
-  assign comp_clk = clk & convert;
 
-  // valid rises with reset and falls when count[0] rises at cycle 12. window
-  // is low in cycles 13 and 15, where count[0] is low again.
-  assign valid = reset & window & ~count[0];
+  comparator_clock_gate comp_gate (.clk, .convert, .comp_clk);
+
+  // valid rises with reset at cycle 11 and falls when count[0] rises at cycle
+  // 12. Of the other cycles with reset high, only cycle 15 has count[1:0] at
+  // 0 again, and window is low there.
+  assign valid = reset & window & low[0];
 
   // --------------------------------------------------------------------------
   // SAR register
   // --------------------------------------------------------------------------
-  // Bit i has its own gated clock with three falling edges a frame: reload
-  // in cycle 11, trial in cycle 9 - i and decision in cycle 10 - i. The MSB
-  // is reloaded to one, which is its trial, so it needs two.
+  // Bit i has its own gated clock with three edges a frame, each at a falling
+  // edge of clk: reload in cycle 11, trial in cycle 9 - i and decision in
+  // cycle 10 - i. The MSB is reloaded to one, which is its trial, so it needs
+  // two. The bit gates hang on two group clocks, which pass clk in cycles 1
+  // to 5 and 11 (bits 9 to 5) and in cycles 5 to 11 (bits 4 to 0 and the
+  // code register), so the gates see fewer edges than clk.
+
+  localparam int GROUPS = 2;
+
+  logic [GROUPS-1:0] group_idle;
+  logic [GROUPS-1:0] group_clock;
+
+  assign group_idle[1] = rst_n & ~(at[2] | at[3] | at[4] | at[5] | at[6] | at[OUTPUT]);
+  assign group_idle[0] = rst_n & ~(at[6] | at[7] | at[8] | at[9] | at[10] | at[LAST] | at[OUTPUT]);
+
+  for (genvar g = 0; g < GROUPS; g++) begin : group
+    group_gate gate (.clk, .idle(group_idle[g]), .gated(group_clock[g]));
+  end
 
   logic [9:0] sar;
 
   for (genvar i = 0; i < 10; i++) begin : slice
-    localparam logic [3:0] TRIAL  = 4'(10 - i);
-    localparam logic [3:0] DECIDE = 4'(11 - i);
-    localparam bit         MSB    = i == 9;
+    localparam int  TRIAL  = 10 - i;
+    localparam int  DECIDE = 11 - i;
+    localparam bit  MSB    = i == 9;
 
-    logic enable;
+    logic idle;
     logic clock;
     logic next;
     logic decision;
 
-    assign enable = ~rst_n | count == OUTPUT | count == DECIDE | (!MSB && count == TRIAL);
-    assign next   = count == DECIDE ? ~comp : MSB || count == TRIAL;
+    if (MSB) begin : top
+      assign idle = rst_n & ~(at[OUTPUT] | at[DECIDE]);
+      assign next = ~(at[DECIDE] & comp);
+    end else begin : lower
+      assign idle = rst_n & ~(at[OUTPUT] | at[DECIDE] | at[TRIAL]);
+      assign next = at[TRIAL] | at[DECIDE] & ~comp;
+    end
 
-    clock_gate gate (.clk, .enable, .gated(clock));
+    clock_gate gate (.clk(group_clock[i / 5]), .idle, .gated(clock));
 
-    always_ff @(negedge clock or negedge rst_n)
+    always_ff @(posedge clock or negedge rst_n)
       if (!rst_n) decision <= MSB;
       else        decision <= next;
 
@@ -133,9 +166,9 @@ module sar_control (
   // The code is taken with the last decision, at the falling edge of cycle 10
   logic code_clock;
 
-  clock_gate code_gate (.clk, .enable(~rst_n | count == LAST), .gated(code_clock));
+  clock_gate code_gate (.clk(group_clock[0]), .idle(rst_n & ~at[LAST]), .gated(code_clock));
 
-  always_ff @(negedge code_clock or negedge rst_n)
+  always_ff @(posedge code_clock or negedge rst_n)
     if (!rst_n) code <= '0;
     else        code <= {sar[9:1], ~comp};
 
@@ -170,13 +203,15 @@ module sar_control (
   // --------------------------------------------------------------------------
   // In normal mode positions 7 to 14 are all on exactly when the MSB is set,
   // and positions 0 to 6 take a thermometer of the three bits below it,
-  // counted from the other end when the MSB is set. A change of the MSBs
-  // thus moves at most eight nets into the static selection. The test-mode
-  // thermometer is fed through test_mode, so it stays still in normal mode.
+  // counted from the other end when the MSB is set. Eight lines carry these
+  // states, and each segment selects its line through a static one-hot
+  // source, so a change of the MSBs moves only the lines that change. The
+  // test-mode thermometer is fed through test_mode, so it stays still in
+  // normal mode.
 
   logic [3:0]  segments;
   logic [3:0]  segments_test;
-  logic [6:0]  lower;
+  logic [7:0]  line;
   logic [14:0] thermometer;
   logic        use_map;
 
@@ -185,17 +220,29 @@ module sar_control (
   assign use_map       = ~test_mode & ~remap_error;
 
   for (genvar p = 0; p < 7; p++) begin : low_position
-    assign lower[p] = segments[3] ? segments[2:0] >= 3'(7 - p) : segments[2:0] > 3'(p);
+    assign line[p] = segments[3] ? segments[2:0] >= 3'(7 - p) : segments[2:0] > 3'(p);
   end
+  assign line[7] = segments[3];
 
   for (genvar p = 0; p < 15; p++) begin : test_position
     assign thermometer[p] = segments_test > 4'(p);
   end
 
   for (genvar j = 0; j < 15; j++) begin : segment
-    segment_select select (
-      .place(use_map ? position[j] : 4'(j)), .test_mode, .upper(segments[3]), .lower,
-      .test(thermometer[j]), .on(seg[j]));
+    logic [3:0] place;
+    logic [7:0] source;
+
+    assign place = use_map ? position[j] : 4'(j);
+
+    for (genvar p = 0; p < 8; p++) begin : choice
+      if (p < 7) begin : low
+        assign source[p] = ~test_mode & place == 4'(p);
+      end else begin : high
+        assign source[p] = ~test_mode & place >= 4'd7;
+      end
+    end
+
+    segment_select select (.source, .line, .test(thermometer[j]), .on(seg[j]));
   end
 
 endmodule
@@ -205,40 +252,112 @@ endmodule
 // ----------------------------------------------------------------------------
 // Clock gate
 // ----------------------------------------------------------------------------
-// Passes the falling edges of clk while enable is high. enable changes just
-// after a rising edge, while clk holds the output high, so the output never
-// pulses. Kept as its own module in synthesis, so that it stays one OR gate.
+// Passes the falling edges of clk as rising edges while idle is low. idle
+// changes just after a rising edge, while clk holds the output low, so the
+// output never pulses. Kept as its own module in synthesis, so that it stays
+// one NOR gate with clk on a plain input.
 
 (* keep_hierarchy *)
 module clock_gate (
   input  logic clk,
-  input  logic enable,
+  input  logic idle,
   output logic gated
 );
 
-  assign gated = clk | ~enable;
+  assign gated = ~(clk | idle);
+
+endmodule
+
+// ----------------------------------------------------------------------------
+// Group gate
+// ----------------------------------------------------------------------------
+// Passes the low half of each cycle while idle is low, for the clock gates
+// behind it. idle changes while clk is high, so the output never pulses. A
+// NOR gate and an inverter, so that only the NOR's input sees every edge.
+
+(* keep_hierarchy *)
+module group_gate (
+  input  logic clk,
+  input  logic idle,
+  output logic gated
+);
+
+  logic pulse;
+
+  clock_gate gate (.clk, .idle, .gated(pulse));
+
+  assign gated = ~pulse;
+
+endmodule
+
+// ----------------------------------------------------------------------------
+// Comparator clock gate
+// ----------------------------------------------------------------------------
+// Passes the high half of each cycle while convert is high. convert changes
+// at falling edges, while clk holds the output low.
+
+(* keep_hierarchy *)
+module comparator_clock_gate (
+  input  logic clk,
+  input  logic convert,
+  output logic comp_clk
+);
+
+  assign comp_clk = clk & convert;
 
 endmodule
 
 // ----------------------------------------------------------------------------
 // Segment select
 // ----------------------------------------------------------------------------
-// One segment's logical position is static, so a change of the MSBs reaches
-// a segment only through the one input that the position selects.
+// The source is static, so a line that changes reaches the segment's output
+// only if it is the line selected.
 
 (* keep_hierarchy *)
 module segment_select (
-  input  logic [3:0] place,
-  input  logic       test_mode,
-  input  logic       upper,
-  input  logic [6:0] lower,
+  input  logic [7:0] source,
+  input  logic [7:0] line,
   input  logic       test,
   output logic       on
 );
 
-  logic normal;
+  assign on = |(source & line) | test;
 
-  assign normal = place[3] || place[2:0] == 3'd7 ? upper : lower[place[2:0]];
-  assign on     = test_mode ? test : normal;
+endmodule
+
+// ----------------------------------------------------------------------------
+// Count decode
+// ----------------------------------------------------------------------------
+// One AND of a low and a high line a count, kept as its own module, so that
+// each fast low line drives four gates.
+
+(* keep_hierarchy *)
+module count_decode (
+  input  logic [3:0]  low,
+  input  logic [3:0]  high,
+  output logic [15:0] at
+);
+
+  for (genvar c = 0; c < 16; c++) begin : count
+    assign at[c] = high[c / 4] & low[c % 4];
+  end
+
+endmodule
+
+// ----------------------------------------------------------------------------
+// Predecode
+// ----------------------------------------------------------------------------
+// Kept as its own module in synthesis, so that the decodes read these four
+// lines and not the counter bits.
+
+(* keep_hierarchy *)
+module predecode (
+  input  logic [1:0] pair,
+  output logic [3:0] one_hot
+);
+
+  for (genvar k = 0; k < 4; k++) begin : value
+    assign one_hot[k] = pair == 2'(k);
+  end
 
 endmodule

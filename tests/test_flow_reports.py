@@ -9,7 +9,8 @@ import pytest
 
 from durable_segments import flow_reports
 from durable_segments.flow_reports import (ReportError, corner_libraries, power_uw,
-                                           route_violations, worst_slacks)
+                                           route_violations, unconstrained_endpoints,
+                                           worst_slacks)
 
 # ----------------------------------------------------------------------------
 # Power report
@@ -85,6 +86,30 @@ def test_slacks_in_either_order_keep_their_kind():
 def test_slacks_garbled_fail(text):
     with pytest.raises(ReportError):
         worst_slacks(text)
+
+
+# ----------------------------------------------------------------------------
+# Unconstrained endpoints
+# ----------------------------------------------------------------------------
+
+def test_unconstrained_known_answer():
+    assert unconstrained_endpoints(SLACK + "unconstrained_endpoints 0\n") == 0
+    assert unconstrained_endpoints("Warning: There are 2 unconstrained endpoints.\n"
+                                   "unconstrained_endpoints 2\n") == 2
+
+
+@pytest.mark.parametrize("text", [
+    SLACK,                                                         # not printed
+    "Warning: There are 2 unconstrained endpoints.\n",             # only the warning
+    "unconstrained_endpoints\n",                                   # no count
+    "unconstrained_endpoints two\n",                               # garbled
+    "unconstrained_endpoints -1\n",
+    "unconstrained_endpoints 0\nunconstrained_endpoints 0\n",       # printed twice
+    "",
+])
+def test_unconstrained_garbled_fails(text):
+    with pytest.raises(ReportError):
+        unconstrained_endpoints(text)
 
 
 # ----------------------------------------------------------------------------
