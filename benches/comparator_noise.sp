@@ -7,26 +7,39 @@ comparator input-referred noise, an estimate from .noise
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ngspice has no periodic noise analysis and its devices are silent in a
-* transient, so the noise of this clocked comparator is estimated from two
-* .noise runs at frozen operating points. A decision averages the input over
-* its integration time T, from the moment the integration nodes start to
-* fall below vdd to the moment a latch node has fallen 50 mV, when the
-* cross-coupled pair takes over. T is measured at the corner in a decision
-* near the trip point. The averaging weights an input-referred density S(f)
-* by sinc^2(pi f T), and the variance is the integral of S(f) sinc^2(pi f T)
-* from 10 Hz (a 0.1 s record) to 10 GHz.
+* transient, so the noise of this clocked comparator is estimated from .noise
+* runs at frozen operating points. A decision averages the input over the
+* preamp's integration time T, from the moment the integration nodes di_p and
+* di_n start to fall below vdd to the moment a latch node has risen 50 mV,
+* when the latch starts to regenerate. T, the common-mode drop of the
+* integration nodes at its end and the pair's source voltage at its middle
+* are measured at the corner in a decision near the trip point. The
+* averaging weights an input-referred density S(f) by sinc^2(pi f T), and
+* the variance is the integral of S(f) sinc^2(pi f T) from 10 Hz (a 0.1 s
+* record) to 10 GHz.
 *
 * network  Precharge point (clock low, T floating on the array), output
 *          across the two gates: both 40 kOhm resistors with their 0.46 pF,
 *          and the array in series on the T side. The weight passes nearly
 *          all of this kT/C noise, as the network's time constant (18 ns
 *          nominal) is longer than T at every corner.
-* pair     Integration point: clock high, gates at vcm, tail current as in
-*          a decision, integration nodes held 0.1 to 0.2 V below vdd by two
-*          kit PMOS loads that are off in every other run. Only the input
-*          pair's own contributions are kept, referred to the gates by the
-*          gain from gates to integration nodes of an .ac run at the same
-*          point. The latch's noise enters after that gain and is left out.
+* reset    Precharge point, output across di_p and di_n, integrated to
+*          100 GHz without a weight: the kT/C that the precharge devices
+*          leave on the integration nodes when they open. It is referred to
+*          the input by the preamp's gain at the end of T, the pair's gm/ID
+*          times the common-mode drop.
+* pair     Integration point: clock high, gates at vcm, the pair's sources
+*          held at their mid-T voltage, so that the pair carries its current
+*          of that moment, and the integration nodes held just below vdd by
+*          noiseless resistors that are open in every other run. Only the
+*          input pair's own contributions are kept, referred to the gates by
+*          the gain from gates to integration nodes of an .ac run at the same
+*          point. The same run gives gm/ID, the gain over the resistors' drop.
+*
+* Left out: the latch's own noise and the kT/C of its reset, which enter
+* after the preamp's gain, and the noise of the tail device, which is common
+* mode. The pair's current falls through T, and the frozen point takes its
+* mid-T value for the whole window.
 *
 * The LSB at T is measured in the transient from the 64 LSB step of segment
 * 0 of the array.
@@ -34,7 +47,8 @@ comparator input-referred noise, an estimate from .noise
 .param first       = 4u
 .param clock_rest  = 0
 .param switch_rest = {vdd}
-.param fixture     = {vdd}
+.param fixture     = 1e15
+.param source_hold = 0
 
 * tolerances of the comparator benches
 .option reltol=1e-5 trtol=1
@@ -127,12 +141,11 @@ cwoutn    outn   0  10f
 cwcmpp    compp  0  20f
 cwcmpn    compn  0  20f
 
-* integration-point loads, off unless the fixture source is low
-vfixture  fixture_gate  0  {fixture}
-xhold_p   xdut.int_p  fixture_gate  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15
-+         ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xhold_n   xdut.int_n  fixture_gate  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15
-+         ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+* integration-point fixture, open unless the fixture parameter is low
+rhold_p   xdut.di_p  vdd          {fixture}  noisy=0
+rhold_n   xdut.di_n  vdd          {fixture}  noisy=0
+vsource   source_in  0            {source_hold}
+rsource   source_in  xdut.tail    {fixture/5k}  noisy=0
 
 * ----------------------------------------------------------------------------
 * measurement
@@ -142,33 +155,64 @@ xhold_n   xdut.int_n  fixture_gate  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l
 .control
 set num_threads=1
 option sparse
-save v(clk) v(top) v(vdd) v(xdut.int_p) v(xdut.int_n) v(xdut.latch_p) v(xdut.latch_n)
+save v(clk) v(top) v(vdd) v(xdut.di_p) v(xdut.di_n) v(xdut.latch_p) v(xdut.latch_n) v(xdut.tail)
 
-* LSB and integration time
+* LSB, integration time, drop and source voltage
 tran 20n 4.2u
 meas tran supply find v(vdd) at=50n
 meas tran before_step find v(top) at=1.95u
 meas tran after_step  find v(top) at=2.95u
 let lsb = (after_step - before_step)/64
 let half = supply/2
-let fallen = supply - 50m
+let regenerate = supply/4
+let edge = -1
+let start_p = -1
+let start_n = -1
+let end_p = -1
+let end_n = -1
 meas tran edge when v(clk)=$&half rise=1
-meas tran start_p when v(xdut.int_p)=$&supply fall=1 td=$&edge
-meas tran start_n when v(xdut.int_n)=$&supply fall=1 td=$&edge
-meas tran end_p when v(xdut.latch_p)=$&fallen fall=1 td=$&edge
-meas tran end_n when v(xdut.latch_n)=$&fallen fall=1 td=$&edge
-let integration = min(end_p, end_n) - min(start_p, start_n)
+meas tran start_p when v(xdut.di_p)=$&supply fall=1 td=$&edge
+meas tran start_n when v(xdut.di_n)=$&supply fall=1 td=$&edge
+meas tran end_p when v(xdut.latch_p)=$&regenerate rise=1 td=$&edge
+meas tran end_n when v(xdut.latch_n)=$&regenerate rise=1 td=$&edge
+if edge <= 0 | start_p <= edge | start_n <= edge | max(end_p, end_n) <= edge
+  echo "Error: clock edge, integration start or latch rise not found"
+end
+let begin = min(start_p, start_n)
+let finish = min(end_p, end_n)
+if end_p <= edge
+  let finish = end_n
+end
+if end_n <= edge
+  let finish = end_p
+end
+let integration = finish - begin
 if integration <= 0 | integration > 100n
   echo "Error: integration time outside 0 to 100 ns"
 end
+let middle = begin + integration/2
+let di_p_end = -1
+let di_n_end = -1
+let source_middle = -1
+meas tran di_p_end find v(xdut.di_p) at=$&finish
+meas tran di_n_end find v(xdut.di_n) at=$&finish
+meas tran source_middle find v(xdut.tail) at=$&middle
+if di_p_end <= 0 | di_n_end <= 0 | source_middle <= 0
+  echo "Error: integration nodes or pair source not measured"
+end
+let drop = supply - (di_p_end + di_n_end)/2
 let lsb_mv = lsb*1e3
 let integration_ns = integration/1n
-print lsb_mv integration_ns
+let drop_mv = drop*1e3
+let source_mv = source_middle*1e3
+print lsb_mv integration_ns drop_mv source_mv
 set supply_value = "$&supply"
 set lsb_value = "$&lsb"
 set integration_value = "$&integration"
+set drop_value = "$&drop"
+set source_value = "$&source_middle"
 
-* network at the precharge point
+* network and integration-node reset at the precharge point
 alterparam switch_rest = 0
 reset
 noise v(xdut.gate_p, xdut.gate_n) vcm_src dec 50 10 10G
@@ -178,24 +222,34 @@ let weight = (sin(pi*frequency*integration)/(pi*frequency*integration))^2
 let network = integ(onoise_spectrum^2*weight)
 let network_variance = network[length(network) - 1]
 set network_value = "$&network_variance"
+noise v(xdut.di_p, xdut.di_n) vcm_src dec 50 10 100G
+setplot previous
+let reset_total = integ(onoise_spectrum^2)
+let reset_variance = reset_total[length(reset_total) - 1]
+set reset_value = "$&reset_variance"
 
 * pair at the integration point
 alterparam clock_rest = $supply_value
-alterparam fixture = 0
+alterparam fixture = 5k
+alterparam source_hold = $source_value
 reset
 op
 let supply = $supply_value
-let held = min(v(xdut.int_p), v(xdut.int_n))
+let held = min(v(xdut.di_p), v(xdut.di_n))
 let hold_margin = held - (supply - 0.2)
 if hold_margin < 0
   echo "Error: integration nodes not held within 0.2 V of vdd"
 end
 let held_mv = (supply - held)*1e3
+let load_drop = (supply - v(xdut.di_p) + supply - v(xdut.di_n))/2
+set load_drop_value = "$&load_drop"
 print held_mv
 ac dec 50 10 10G
-let gain = mag(v(xdut.int_p) - v(xdut.int_n))/mag(v(xdut.gate_p) - v(xdut.gate_n))
+let gain = mag(v(xdut.di_p) - v(xdut.di_n))/mag(v(xdut.gate_p) - v(xdut.gate_n))
+let gm_id = gain[0]/$load_drop_value
 set gain_plot = $curplot
-noise v(xdut.int_p, xdut.int_n) vcm_src dec 50 10 10G 1
+set gm_id_value = "$&gm_id"
+noise v(xdut.di_p, xdut.di_n) vcm_src dec 50 10 10G 1
 setplot previous
 let integration = $integration_value
 let weight = (sin(pi*frequency*integration)/(pi*frequency*integration))^2
@@ -207,11 +261,17 @@ let pair_variance = pair[length(pair) - 1]
 * figures
 let network_variance = $network_value
 let lsb = $lsb_value
+let preamp_gain = $gm_id_value*$drop_value
+let reset_variance = $reset_value/preamp_gain^2
+let gm_id = $gm_id_value
 let noise_network_uv = sqrt(network_variance)*1e6
+let noise_reset_uv = sqrt(reset_variance)*1e6
 let noise_pair_uv = sqrt(pair_variance)*1e6
-let noise_uv = sqrt(network_variance + pair_variance)*1e6
-let noise_lsb = sqrt(network_variance + pair_variance)/lsb
-print noise_network_uv noise_pair_uv noise_uv noise_lsb
+let total_variance = network_variance + reset_variance + pair_variance
+let noise_uv = sqrt(total_variance)*1e6
+let noise_lsb = sqrt(total_variance)/lsb
+print gm_id preamp_gain
+print noise_network_uv noise_reset_uv noise_pair_uv noise_uv noise_lsb
 .endc
 
 .end

@@ -1,11 +1,11 @@
 * ----------------------------------------------------------------------------
-* comparator.sp   StrongARM comparator with NAND SR latch
+* comparator.sp   dynamic-bias preamp, latch and SR output latch
 * ----------------------------------------------------------------------------
 
 .subckt comparator inp inm clk outp outn vdd vss
 
-* clk high evaluates, clk low precharges every inner node to vdd, the tail
-* included. inp above inm pulls latch_p low and sets outp.
+* clk high evaluates, clk low precharges. inp above inm pulls di_p down
+* faster, which raises latch_p and sets outp.
 
 * ----------------------------------------------------------------------------
 * input isolation
@@ -15,135 +15,160 @@
 * driver resistance, so its size at the decision followed the code and moved
 * the threshold by 8 mV over the range. Each gate now sits on its own 0.46 pF
 * behind 40 kOhm, so both sides see the same kick during the decision. The
-* 18 ns time constant settles within a half clock period. The kT/C of the two
-* capacitors (0.12 mV rms at tt) is about half the estimated noise.
+* 18 ns time constant settles within a half clock period.
 xiso_rp inp     gate_p  vss  sky130_fd_pr__res_high_po_0p35  l=44
 xiso_rn inm     gate_n  vss  sky130_fd_pr__res_high_po_0p35  l=44
 xiso_cp gate_p  vss          sky130_fd_pr__cap_mim_m3_1      w=15  l=15
 xiso_cn gate_n  vss          sky130_fd_pr__cap_mim_m3_1      w=15  l=15
 
 * ----------------------------------------------------------------------------
-* input pair
+* clock inverter
 * ----------------------------------------------------------------------------
-* 12 um2 of gate per device for a trip point sigma of 2.4 mV over 30 tt
-* mismatch samples, so that four sigma fits the calibration ramp's 10 mV
-* over-range (3 um2 gave about 3.6 mV). 10 uA per side is 0.44 uA/um, near
-* gm/ID = 20 (tables/gmid_nfet_01v8.csv, L = 0.5 um), for low noise.
-xin_p   int_p   gate_p  tail  vss  sky130_fd_pr__nfet_01v8  w=24    l=0.5   nf=4
-+       ad=3.48    as=5.22    pd=13.16 ps=19.74
-xin_n   int_n   gate_n  tail  vss  sky130_fd_pr__nfet_01v8  w=24    l=0.5   nf=4
-+       ad=3.48    as=5.22    pd=13.16 ps=19.74
+xck_p   clk_b   clk     vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15
++       ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+xck_n   clk_b   clk     vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
++       ad=0.1218  as=0.1218  pd=1.42  ps=1.42
 
-* tail
-* Long, so that it sets the 21 uA of a decision and the pair sits in weak
-* inversion. A decision at 0.45 mV still takes only 17 ns at ss_cold
-* (tables/delay_comparator.csv).
-xtail   tail    clk   vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=1     nf=1
+* ----------------------------------------------------------------------------
+* preamp
+* ----------------------------------------------------------------------------
+* The pair discharges di_p and di_n from vdd into the tail capacitor. Its
+* current falls as bias rises, and the tail is cut as soon as the latch has
+* decided, so the preamp takes a fixed charge from vdd and leaves every
+* later node at a rail.
+
+* input pair
+* 12 um2 of gate per device for a trip point sigma of 1.4 mV over 30 tt
+* mismatch samples. W/L = 48 keeps the pair in weak inversion (gm/ID = 22
+* at tt), which sets the noise for a given charge.
+xin_p   di_p    gate_p  tail  vss  sky130_fd_pr__nfet_01v8  w=24    l=0.5   nf=2
++       ad=6.96    as=3.48    pd=25.16 ps=12.58
+xin_n   di_n    gate_n  tail  vss  sky130_fd_pr__nfet_01v8  w=24    l=0.5   nf=2
++       ad=6.96    as=3.48    pd=25.16 ps=12.58
+
+* tail switch
+* Long, so that it sets the current at the start of a decision.
+xtail   tail    clk     tail_s  vss  sky130_fd_pr__nfet_01v8  w=0.6   l=1
++       ad=0.174   as=0.174   pd=1.74  ps=1.74
+
+* stop
+* Either buffered latch output cuts the tail once its side has won.
+xstop_p tail_s  set_b   stop    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
++       ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+xstop_n stop    reset_b bias    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
++       ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+
+* tail capacitor
+* Emptied while clk is low. Large enough that the drop on di it allows
+* (about 1.2 V at tt) lies beyond the latch's threshold at every corner, so
+* the latch, not the capacitor, ends a normal decision.
+xctail  bias    vss          sky130_fd_pr__cap_mim_m3_1      w=17  l=17
+xrst_b  bias    clk_b   vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
 +       ad=0.1218  as=0.1218  pd=1.42  ps=1.42
 
 * tail precharge
-* A floating tail recharged through the pair while clk was low, to 0.53 V
-* after 625 ns and 0.69 V after a long precharge, and the charge it drew
-* from the gates came out of the floating T but not out of vcm, so later
-* decisions of a conversion tripped lower than the first. Pulled to vdd,
-* the tail starts every decision from one state.
-xpre_t  tail    clk   vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1
+* A floating tail charges through the pair while clk is low, by an amount
+* that depends on how long the phase lasts, and the charge it draws from the
+* gates comes out of the floating T. Pulled to vdd, the tail starts every
+* decision from one state and returns the pair's channel charge each cycle.
+xpre_t  tail    clk     vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15
 +       ad=0.1218  as=0.1218  pd=1.42  ps=1.42
 
-* integration capacitors
-* The pair's noise averages over the time it takes to pull these nodes down
-* to the latch's threshold. 76 fF each makes that 5.2 ns at ff_hot, which
-* holds the estimated noise there to 0.20 LSB rms with the network's.
-* Simulation hazard: the slow ramp lets the time step grow before the latch
-* regenerates, and at ngspice's default reltol the long gear steps can hold
-* the latch at its balanced point (21 uA) for a whole clock phase. Benches
-* that decide sub-mV inputs need reltol=1e-4 or tighter.
-xint_cp int_p   vss          sky130_fd_pr__cap_mim_m3_1      w=6   l=6
-xint_cn int_n   vss          sky130_fd_pr__cap_mim_m3_1      w=6   l=6
+* integration nodes
+* The pair's noise averages over the charge taken from these nodes before
+* the latch fires, which holds the estimate to 0.21 LSB rms at ff_hot, where
+* the latch fires earliest. The latch's input gates add to the MIM.
+xpre_p  di_p    clk     vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15
++       ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+xpre_n  di_n    clk     vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15
++       ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+xcdi_p  di_p    vss          sky130_fd_pr__cap_mim_m3_1      w=4   l=4
+xcdi_n  di_n    vss          sky130_fd_pr__cap_mim_m3_1      w=4   l=4
 
 * ----------------------------------------------------------------------------
-* cross-coupled latch
+* latch
 * ----------------------------------------------------------------------------
-* Near-minimum devices keep the precharged capacitance, and so the energy of
-* a decision, small.
-xlat_np latch_p latch_n int_p vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  nf=1
-+       ad=0.29    as=0.29    pd=2.58  ps=2.58
-xlat_nn latch_n latch_p int_n vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  nf=1
-+       ad=0.29    as=0.29    pd=2.58  ps=2.58
-xlat_pp latch_p latch_n vdd   vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  nf=1
-+       ad=0.29    as=0.29    pd=2.58  ps=2.58
-xlat_pn latch_n latch_p vdd   vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  nf=1
-+       ad=0.29    as=0.29    pd=2.58  ps=2.58
+* Both latch nodes are pulled to vss while clk is low. When clk rises, the
+* cross-coupled PMOS are fully on, and the input PMOS start to charge the
+* latch nodes once di has fallen by their threshold.
 
-* ----------------------------------------------------------------------------
-* precharge
-* ----------------------------------------------------------------------------
-* The integration nodes are precharged too, so that no charge from the last
-* decision is left to set the next one.
-xpre_p  latch_p clk   vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1
+* latch supply switch
+xl_tail ltail   clk_b   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1.5   l=0.15
++       ad=0.435   as=0.435   pd=3.58  ps=3.58
+
+* cross-coupled PMOS
+xlat_pp q_p     latch_n ltail vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15
++       ad=0.2436  as=0.2436  pd=2.26  ps=2.26
+xlat_pn q_n     latch_p ltail vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15
++       ad=0.2436  as=0.2436  pd=2.26  ps=2.26
+
+* input PMOS
+* Low threshold, so that the latch fires after a small drop on di. At
+* L = 1 one leaks 2 nA/um at ff_hot with di at vdd against 0.2 uA/um at
+* L = 0.35, which charged the latch nodes before the preamp had any gain.
+xl_ip   latch_p di_p    q_p   vdd  sky130_fd_pr__pfet_01v8_lvt  w=4  l=1
++       ad=1.16    as=1.16    pd=8.58  ps=8.58
+xl_in   latch_n di_n    q_n   vdd  sky130_fd_pr__pfet_01v8_lvt  w=4  l=1
++       ad=1.16    as=1.16    pd=8.58  ps=8.58
+
+* cross-coupled NMOS
+xlat_np latch_p latch_n vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
 +       ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xpre_n  latch_n clk   vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1
+xlat_nn latch_n latch_p vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
 +       ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xpre_ip int_p   clk   vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1
+
+* latch reset
+xrs_p   latch_p clk_b   vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
 +       ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xpre_in int_n   clk   vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1
+xrs_n   latch_n clk_b   vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
 +       ad=0.1218  as=0.1218  pd=1.42  ps=1.42
 
 * ----------------------------------------------------------------------------
 * latch buffers
 * ----------------------------------------------------------------------------
-* A NAND input loads its latch node by an amount that depends on the stored
-* state, which moved the trip point by millivolts from one decision to the
-* next. The first inverters see the same state on both sides, as both latch
-* nodes are precharged high.
-xbp1_p  buf_p   latch_p vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1
+* Both latch nodes rest at vss, so set_b and reset_b rest high and the SR
+* latch holds through the precharge.
+xbp_p   set_b   latch_p vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15
 +       ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xbp1_n  buf_p   latch_p vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1
+xbp_n   set_b   latch_p vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
 +       ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xbp2_p  set_b   buf_p   vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1
+xbn_p   reset_b latch_n vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15
 +       ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xbp2_n  set_b   buf_p   vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1
-+       ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xbn1_p  buf_n   latch_n vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1
-+       ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xbn1_n  buf_n   latch_n vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1
-+       ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xbn2_p  reset_b buf_n   vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1
-+       ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xbn2_n  reset_b buf_n   vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1
+xbn_n   reset_b latch_n vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
 +       ad=0.1218  as=0.1218  pd=1.42  ps=1.42
 
 * ----------------------------------------------------------------------------
 * SR latch
 * ----------------------------------------------------------------------------
-* Two NAND gates hold the decision while the StrongARM precharges. Both
+* Two NAND gates hold the decision while the comparator precharges. Both
 * inputs high leaves the state alone.
 
 * outp = nand(set_b, outn)
-xsp_a   outp    set_b   vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1
+xsp_a   outp    set_b   vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15
 +       ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xsp_b   outp    outn    vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1
+xsp_b   outp    outn    vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15
 +       ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xsn_a   outp    set_b   sr_p  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1
+xsn_a   outp    set_b   sr_p  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
 +       ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xsn_b   sr_p    outn    vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1
+xsn_b   sr_p    outn    vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
 +       ad=0.1218  as=0.1218  pd=1.42  ps=1.42
 
 * outn = nand(reset_b, outp)
-xrp_a   outn    reset_b vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1
+xrp_a   outn    reset_b vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15
 +       ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xrp_b   outn    outp    vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1
+xrp_b   outn    outp    vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15
 +       ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xrn_a   outn    reset_b sr_n  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1
+xrn_a   outn    reset_b sr_n  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
 +       ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xrn_b   sr_n    outp    vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1
+xrn_b   sr_n    outp    vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
 +       ad=0.1218  as=0.1218  pd=1.42  ps=1.42
 
 * ----------------------------------------------------------------------------
 * wire loads, estimated
 * ----------------------------------------------------------------------------
-cw_int_p   int_p    vss  1f
-cw_int_n   int_n    vss  1f
+cw_tail    tail     vss  1f
+cw_di_p    di_p     vss  1f
+cw_di_n    di_n     vss  1f
 cw_latch_p latch_p  vss  2f
 cw_latch_n latch_n  vss  2f
 
