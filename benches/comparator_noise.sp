@@ -9,14 +9,14 @@ comparator input-referred noise, an estimate from .noise
 * ngspice has no periodic noise analysis and its devices are silent in a
 * transient, so the noise of this clocked comparator is estimated from .noise
 * runs at frozen operating points. A decision averages the input over the
-* preamp's integration time T, from the moment the integration nodes di_p and
-* di_n start to fall below vdd to the moment a latch node has risen 50 mV,
-* when the latch starts to regenerate. T, the common-mode drop of the
-* integration nodes at its end and the pair's source voltage at its middle
-* are measured at the corner in a decision near the trip point. The
-* averaging weights an input-referred density S(f) by sinc^2(pi f T), and
-* the variance is the integral of S(f) sinc^2(pi f T) from 10 Hz (a 0.1 s
-* record) to 10 GHz.
+* preamp's integration time T, from the moment di_p and di_n start to fall
+* below vdd, after the clock's kick, to the moment a latch node has risen to
+* a quarter of vdd, where the latch's cross-coupled NMOS start to conduct and
+* regeneration takes over. T, the common-mode drop of di at its end and the
+* pair's source voltage at its middle are measured at the corner in a
+* decision near the trip point. The averaging weights an input-referred
+* density S(f) by sinc^2(pi f T), and the variance is the integral of
+* S(f) sinc^2(pi f T) from 10 Hz (a 0.1 s record) to 10 GHz.
 *
 * network  Precharge point (clock low, T floating on the array), output
 *          across the two gates: both 40 kOhm resistors with their 0.46 pF,
@@ -30,16 +30,18 @@ comparator input-referred noise, an estimate from .noise
 *          times the common-mode drop.
 * pair     Integration point: clock high, gates at vcm, the pair's sources
 *          held at their mid-T voltage, so that the pair carries its current
-*          of that moment, and the integration nodes held just below vdd by
-*          noiseless resistors that are open in every other run. Only the
-*          input pair's own contributions are kept, referred to the gates by
-*          the gain from gates to integration nodes of an .ac run at the same
-*          point. The same run gives gm/ID, the gain over the resistors' drop.
+*          of that moment, and di held just below vdd by noiseless resistors
+*          that are open in every other run. Only the input pair's own
+*          contributions are kept, referred to the gates by the gain from
+*          gates to di of an .ac run at the same point. The same run gives
+*          gm/ID, the gain over the resistors' drop.
 *
 * Left out: the latch's own noise and the kT/C of its reset, which enter
-* after the preamp's gain, and the noise of the tail device, which is common
-* mode. The pair's current falls through T, and the frozen point takes its
-* mid-T value for the whole window.
+* after the preamp's gain (printed as preamp_gain), and the noise of the
+* tail switch and tail capacitor, which is common mode. The pair's current
+* falls through T as the tail capacitor charges, and the frozen point takes
+* its mid-T value for the whole window. That value is below the mean, so
+* the pair's part is overstated rather than understated.
 *
 * The LSB at T is measured in the transient from the 64 LSB step of segment
 * 0 of the array.
