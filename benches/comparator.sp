@@ -1,4 +1,4 @@
-comparator resolution and burst offset on the floating top plate
+comparator resolution, burst offset and energy on the floating top plate
 
 * ----------------------------------------------------------------------------
 * comparator.sp   decision time and burst offset on the DAC array

@@ -38,13 +38,13 @@ xck_n   clk_b   clk     vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
 * later node at a rail.
 
 * input pair
-* 12 um2 of gate per device for a trip point sigma of 1.4 mV over 30 tt
-* mismatch samples. W/L = 48 keeps the pair in weak inversion (gm/ID = 22
-* at tt), which sets the noise for a given charge.
-xin_p   di_p    gate_p  tail  vss  sky130_fd_pr__nfet_01v8  w=24    l=0.5   nf=2
-+       ad=6.96    as=3.48    pd=25.16 ps=12.58
-xin_n   di_n    gate_n  tail  vss  sky130_fd_pr__nfet_01v8  w=24    l=0.5   nf=2
-+       ad=6.96    as=3.48    pd=25.16 ps=12.58
+* 12 um2 of gate per device for the trip point's sigma over 30 tt mismatch
+* samples (1.7 mV at 12 um2). W/L = 33 keeps the pair in weak inversion
+* (gm/ID = 22 at tt), and the noise for a given charge falls with gm/ID.
+xin_p   di_p    gate_p  tail  vss  sky130_fd_pr__nfet_01v8  w=20    l=0.6   nf=2
++       ad=5.8     as=2.9     pd=21.16 ps=10.58
+xin_n   di_n    gate_n  tail  vss  sky130_fd_pr__nfet_01v8  w=20    l=0.6   nf=2
++       ad=5.8     as=2.9     pd=21.16 ps=10.58
 
 * tail switch
 * Long, so that it sets the current at the start of a decision.
@@ -59,10 +59,11 @@ xstop_n stop    reset_b bias    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
 +       ad=0.1218  as=0.1218  pd=1.42  ps=1.42
 
 * tail capacitor
-* Emptied while clk is low. Large enough that the drop on di it allows
-* (about 1.2 V at tt) lies beyond the latch's threshold at every corner, so
-* the latch, not the capacitor, ends a normal decision.
-xctail  bias    vss          sky130_fd_pr__cap_mim_m3_1      w=17  l=17
+* Emptied while clk is low. The drop on di that it allows lies beyond the
+* latch's threshold at ss_cold, where that threshold is highest, so the
+* latch ends a normal decision, and the capacitor bounds the charge of one
+* that the latch is slow to take.
+xctail  bias    vss          sky130_fd_pr__cap_mim_m3_1      w=15  l=15
 xrst_b  bias    clk_b   vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
 +       ad=0.1218  as=0.1218  pd=1.42  ps=1.42
 
@@ -76,14 +77,14 @@ xpre_t  tail    clk     vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15
 
 * integration nodes
 * The pair's noise averages over the charge taken from these nodes before
-* the latch fires, which holds the estimate to 0.21 LSB rms at ff_hot, where
+* the latch fires, which holds the estimate to 0.22 LSB rms at ff_hot, where
 * the latch fires earliest. The latch's input gates add to the MIM.
 xpre_p  di_p    clk     vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15
 +       ad=0.1218  as=0.1218  pd=1.42  ps=1.42
 xpre_n  di_n    clk     vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15
 +       ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-xcdi_p  di_p    vss          sky130_fd_pr__cap_mim_m3_1      w=4   l=4
-xcdi_n  di_n    vss          sky130_fd_pr__cap_mim_m3_1      w=4   l=4
+xcdi_p  di_p    vss          sky130_fd_pr__cap_mim_m3_1      w=3.5 l=3.5
+xcdi_n  di_n    vss          sky130_fd_pr__cap_mim_m3_1      w=3.5 l=3.5
 
 * ----------------------------------------------------------------------------
 * latch
@@ -93,8 +94,8 @@ xcdi_n  di_n    vss          sky130_fd_pr__cap_mim_m3_1      w=4   l=4
 * latch nodes once di has fallen by their threshold.
 
 * latch supply switch
-xl_tail ltail   clk_b   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1.5   l=0.15
-+       ad=0.435   as=0.435   pd=3.58  ps=3.58
+xl_tail ltail   clk_b   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15
++       ad=0.29    as=0.29    pd=2.58  ps=2.58
 
 * cross-coupled PMOS
 xlat_pp q_p     latch_n ltail vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15
