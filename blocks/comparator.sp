@@ -38,9 +38,9 @@ xck_n   clk_b   clk     vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
 * later node at a rail.
 
 * input pair
-* 12 um2 of gate per device for the trip point's sigma over 30 tt mismatch
-* samples (1.7 mV at 12 um2). W/L = 33 keeps the pair in weak inversion
-* (gm/ID = 22 at tt), and the noise for a given charge falls with gm/ID.
+* 12 um2 of gate per device for a trip point sigma of 1.8 mV over 30 tt
+* mismatch samples. W/L = 33 keeps the pair in weak inversion (gm/ID = 22
+* at tt), and the noise for a given charge falls as gm/ID rises.
 xin_p   di_p    gate_p  tail  vss  sky130_fd_pr__nfet_01v8  w=20    l=0.6   nf=2
 +       ad=5.8     as=2.9     pd=21.16 ps=10.58
 xin_n   di_n    gate_n  tail  vss  sky130_fd_pr__nfet_01v8  w=20    l=0.6   nf=2
