@@ -32,10 +32,9 @@ xck_n   clk_b   clk     vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
 * ----------------------------------------------------------------------------
 * preamp
 * ----------------------------------------------------------------------------
-* The pair discharges di_p and di_n from vdd into the tail capacitor. Its
-* current falls as bias rises, and the tail is cut as soon as the latch has
-* decided, so the preamp takes a fixed charge from vdd and leaves every
-* later node at a rail.
+* The pair discharges di_p and di_n from vdd into the tail capacitor, and
+* its current falls as bias rises. The tail is cut once the latch has
+* decided, so a decision costs only the charge taken up to that point.
 
 * input pair
 * 12 um2 of gate per device for a trip point sigma of 1.8 mV over 30 tt
@@ -122,6 +121,15 @@ xlat_nn latch_n latch_p vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
 xrs_p   latch_p clk_b   vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
 +       ad=0.1218  as=0.1218  pd=1.42  ps=1.42
 xrs_n   latch_n clk_b   vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
++       ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+
+* inner node precharge
+* The losing side's inner node is left low by a decision. Pulled to vdd
+* while clk is low, both inner nodes, and through them ltail, start every
+* decision from one state.
+xpre_qp q_p     clk     vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15
++       ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+xpre_qn q_n     clk     vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15
 +       ad=0.1218  as=0.1218  pd=1.42  ps=1.42
 
 * ----------------------------------------------------------------------------
