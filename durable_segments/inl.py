@@ -19,8 +19,10 @@ MIN_SAMPLES = 32        # ramp conversions per code of a production record
 # The trip point is measured at T, which follows the input by the sampling
 # array's share of T's capacitance, so the mean and four sigma of the
 # comparator_offset row's limit are divided by that share. The share comes
-# from the model's capacitances where they are at hand.
-TRIP_MEAN      = 0.34e-3        # V at T, mean trip point at tt
+# from the model's capacitances where they are at hand. The mean is the
+# comparator bench's trip point at tt (0.65 mV), the larger of the two that
+# the benches measure at T (the parameter deck's is 0.19 mV).
+TRIP_MEAN      = 0.65e-3        # V at T, mean trip point at tt
 OFFSET_SIGMA   = 2.5e-3         # V at T, comparator_offset row's limit
 OFFSET_SIGMAS  = 4
 SAMPLING_SHARE = 2182 / 2731    # fF, main array of all of T at tt

@@ -51,11 +51,11 @@ def test_ramp_covers_both_ends_at_32_samples_a_code():
 
 
 def test_over_range_is_four_sigma_and_the_mean_at_the_input():
-    # 0.34 mV + 4 x 2.5 mV at T, over the 2182 of 2731 fF that sample
+    # 0.65 mV + 4 x 2.5 mV at T, over the 2182 of 2731 fF that sample
     assert SAMPLING_SHARE == pytest.approx(0.799, abs=1e-3)
-    assert over_range() == pytest.approx(10.34e-3 / SAMPLING_SHARE)
-    assert 12.9e-3 < over_range() < 13.0e-3
-    assert over_range(1.0) == pytest.approx(10.34e-3)
+    assert over_range() == pytest.approx(10.65e-3 / SAMPLING_SHARE)
+    assert 13.3e-3 < over_range() < 13.4e-3
+    assert over_range(1.0) == pytest.approx(10.65e-3)
     with pytest.raises(RecordError, match="sampling share"):
         over_range(0.0)
 
