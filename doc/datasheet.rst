@@ -7,7 +7,7 @@ durable-segments datasheet
 --------------
 
 durable-segments is a single-ended 10-bit successive-approximation converter for 1.7 to 1.9 V and -40 to 85 C.
-The input is sampled on the bottom plates of a split MIM capacitor DAC while the top plate is held at vcm, and a StrongARM comparator with an SR latch returns the top plate to vcm one bit a cycle.
+The input is sampled on the bottom plates of a split MIM capacitor DAC while the top plate is held at vcm, and a clocked comparator (a dynamic-bias preamp, a latch and an SR latch) returns the top plate to vcm one bit a cycle.
 The top four bits drive fifteen 4-unit segments through a thermometer decoder.
 In normal mode the decoder is rotation-symmetric about mid-scale, and fifteen 4-bit remap pins give each physical segment capacitor its logical position.
 In test mode the decoder is plain thermometer with the identity map, so one INL record shows every segment's error.
@@ -19,7 +19,7 @@ The converter contains five analog blocks and the SAR control, shown in the diag
 
     vin -[10k]-+--[sampler TG x17]--+-- main bottom plates (15 seg, b5, b4) <--[tristate drivers]--+
                                     |                                                              |
-                              main array (63 Cu) ==== T --+--[RC]--[StrongARM + SR latch]--> comp --> sar_control
+                              main array (63 Cu) ==== T --+--[RC]--[preamp, latch + SR]--> comp --> sar_control
                                                      |  [reset T->vcm]                             |  test_mode, remap[59:0]
                                               bridge Cb (16/15 Cu)                                 |  code[9:0], valid,
                                                      |                                             |  remap_error
@@ -46,7 +46,7 @@ clk                       in         Clock, 800 kHz, 16 cycles a conversion
 rst_n                     in         Asynchronous reset, active low
 test_mode                 in         High: plain thermometer decoding and identity map, for the INL record
 remap[59:0]               in         Static pins, physical segment j at position remap[4j+3:4j] xor j
-code[9:0]                 out        Output code, registered at the start of cycle 11
+code[9:0]                 out        Output code, registered at the falling edge in cycle 10
 valid                     out        High for one clock cycle when code changes
 remap_error               out        High when the pins are not a permutation of positions 0 to 14
 ========================  =========  ==================================================================
@@ -124,12 +124,12 @@ Cycle     Phase    Action
 ========  =======  =====================================================================================
 0         Hold     The top-plate reset opens on the rising edge and the sampler on the falling edge. The drivers then apply the MSB trial, and comp_clk stays low
 1 to 10   Convert  One bit a cycle, MSB first. comp_clk is high for the first half cycle, and the SAR register takes the decision on the falling edge
-11        Output   code[9:0] is registered on the rising edge and valid is high for the cycle. Tracking starts
+11        Output   code[9:0], registered with the last decision at the falling edge in cycle 10, is valid, and valid is high for the cycle. Tracking starts
 11 to 15  Track    Sampler on, T held at vcm and B at vss, main drivers tristate, sub drivers low (6.25 us)
 ========  =======  =====================================================================================
 
 There are exactly ten decisions in a frame, and comp_clk is never high while the sampler is on.
-The comparator takes 10 to 17 ns to decide at 0.45 mV of overdrive (tables/delay_comparator.csv), well inside the 625 ns half cycle.
+The comparator takes 8.8 to 29.9 ns to decide at 0.45 mV of overdrive (tables/delay_comparator.csv, ff_hot to ss_cold), well inside the 625 ns half cycle.
 
 6. Power
 --------

@@ -210,3 +210,43 @@ comp_clk                  port comp_clk                                       cl
 The remap pins and test_mode are static while converting, so paths from them are false.
 The drivers, sampler and reset switch have no hold requirement, so the outputs carry no hold check and get no delay cells.
 Each gate's enable must change while clk is high, which the flow checks as a clock-gating check.
+
+25. Comparator energy per decision
+----------------------------------
+
+The StrongARM of note 12 took 0.86 pJ a decision at tt, most of it in charging its two 76 fF integration nodes back to vdd, because its 21 uA tail emptied them before the latch had decided.
+Stopping the tail at the decision would have saved about 43 fJ and left the losing latch node floating near mid-rail, where the SR latch's first buffer conducts (architecture, section 9).
+The comparator is now a dynamic-bias preamp and a separate latch: the pair discharges two 25 fF integration nodes into a 0.46 pF tail capacitor, so its current falls as the tail rises and the integration ends after a fixed common-mode drop, and a PMOS-input latch with its nodes reset to vss fires once the nodes have fallen by its input threshold.
+The comparator bench then gave 0.327 pJ a decision at 0.5 LSB overdrive at tt (0.416 pJ at ff_hot, 0.309 pJ at ss_cold), 20 nA of supply current late in the high phase at ff_hot, and 29.7 ns to decide at ss_cold (`signoff sim signoff/adc.toml comparator --corner C --samples 0`, schematic comparator on the extracted array).
+
+26. Latch charged by leakage before the preamp had gain
+-------------------------------------------------------
+
+The first latch had low-threshold input PMOS of L = 0.35 um. With di at vdd each leaked about 0.2 uA/um at ff_hot and charged the latch nodes before the preamp had any gain.
+At L = 1 um the leakage is about 2 nA/um, and the latch fires only once di has fallen.
+
+27. Floating inner latch nodes
+------------------------------
+
+A decision left the losing side's inner latch node (between the cross-coupled and the input PMOS) low and floating, so the next decision started from a state that depended on the last.
+Both inner nodes are now pulled to vdd while clk is low, so every decision starts from one state. The offset of decisions 2 to 10 of a burst against the first is then within one 1.95 uV search step at all three corners, and the power bench's comparator total rose from 0.148 to 0.150 uW at tt.
+
+28. First rebuild of the logic drew 2.23 uW
+-------------------------------------------
+
+The first rebuild on a ripple counter, with one OR-gated clock for each SAR bit, drew 2.23 uW in the flow's report at tt, more than the logic it replaced.
+The stock flow built clock trees on clk and on the counter's stage outputs, buffered every port and added hold-repair delay cells, and each nand2b gate switched its internal inverter on every clock edge.
+The gates are now NOR gates with clk on a plain input, two group clocks stand in front of the bit gates so that only six sinks see every edge of clk, one clkbuf_1 is inserted before the clock step and no tree is built, the ports get no buffers and the flow repairs no timing (notes 29 and 30).
+The flow bench then read 1.1155 uW (`signoff sim signoff/adc.toml flow --corner tt --samples 0`). The steps are recorded in doc/attempts/logic_power.rst.
+
+29. Hold repair chased violations of mixed corners
+--------------------------------------------------
+
+With the slow and fast Liberty loaded in one session, a generated clock's latency mixed the two corners, and the hold repair inserted delay cells for violations of about 0.5 ns at the bit gates that neither corner has on its own.
+The flow now repairs neither setup nor hold, and the flow bench times each corner in its own session. Both corners then meet hold with no delay cell (0.678 ns slow, 0.226 ns fast).
+
+30. Clock step cloned the group clocks' inverters
+-------------------------------------------------
+
+Left free, the clock step cloned the inverters of the group clocks and then crashed on them (signal 11), as in note 20.
+The gate cells are now kept as synthesized (set_dont_touch in flow/clock_buffer.tcl).

@@ -19,7 +19,7 @@ The diagram below shows the signal path.
 ```
  vin -[10k]-+--[sampler TG x17]--+-- main bottom plates (15 seg, b5, b4) <--[tristate drivers, vref/vss]--+
                                  |                                                                      |
-                           main array (63 Cu) ==== top plate T --+--[RC]--[StrongARM + SR latch]--> comp --> sar_control (SV)
+                           main array (63 Cu) ==== top plate T --+--[RC]--[preamp, latch + SR]--> comp --> sar_control (SV)
                                                   |  [reset T->vcm]                                     |  test_mode, remap[59:0]
                                            bridge Cb (16/15 Cu)                                         |  code[9:0], valid,
                                                   |                                                     |  remap_error
@@ -34,7 +34,7 @@ The blocks are listed in the table below.
 | Sampler | blocks/sampler.sp | Low-threshold transmission gate, one for each of the 17 main bottom plates |
 | DAC array | blocks/dac_array.sp, layout/dac_array.py | 85 units of cap_mim_m3_1 4 x 4 um (34.4 fF at tt), each its own instance, Cb = 16/15 Cu less the extracted T-B coupling, Ct = Cu less the extracted bridge-node parasitic, 60 dummies on vss |
 | Driver | blocks/driver.sp | Stacked inverter from vref to vss with enable, tristate while tracking on the main plates |
-| Comparator | blocks/comparator.sp | StrongARM with a precharged tail and an NMOS pair in weak inversion, 76 fF on each integration node, each gate on 0.46 pF behind 40 kOhm, buffered NAND SR latch |
+| Comparator | blocks/comparator.sp | Dynamic-bias preamp (NMOS pair in weak inversion discharging two 25 fF integration nodes into a 0.46 pF tail capacitor), PMOS-input latch reset to vss, each gate on 0.46 pF behind 40 kOhm, buffered NAND SR latch, on its own supply pin |
 | Reset switch | blocks/reset_switch.sp | Low-threshold transmission gate from T to vcm, NMOS from B to vss |
 | Connecting level | blocks/sar_analog.sp | The blocks above, with kit inverters and buffers on every logic input |
 | SAR control | rtl/sar_control.sv, flow/ | 16-cycle frame, SAR register, segment decoder, remap check, and its OpenROAD flow script |
