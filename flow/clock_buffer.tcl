@@ -6,7 +6,8 @@
 insert_buffer -buffer_cell sky130_fd_sc_hd__clkbuf_1 -net clk -buffer_name clock_buffer \
   -net_name clock
 
-# The gates stay as synthesized. Left free, the clock step clones the group
-# clocks' inverters and then stops on them.
-set_dont_touch [get_cells {phase_gate/* code_gate/* comp_gate/* slice*.gate/* group*.gate/* \
-                           group*.gate/gate/*}]
+# The gates stay as synthesized. Left free, the clock step clones the
+# inverters of the group clocks and of the reset gate, and then stops on them
+# or crashes.
+set_dont_touch [get_cells {phase_gate/* code_gate/* comp_gate/* reset_gate/* slice*.gate/* \
+                           group*.gate/* group*.gate/gate/*}]

@@ -51,6 +51,12 @@ export GPL_TIMING_DRIVEN = 0
 export IO_CONSTRAINTS    = $(FLOW_DIR)/io.tcl
 export DONT_BUFFER_PORTS = 1
 
+# Synthesis buffers the fan-out of comp and of the decodes, and placement
+# repair would add more on the decoder lines. Each buffer switches with its
+# net, so the synthesis buffers are removed and the repair only resizes.
+export REMOVE_ABC_BUFFERS = 1
+export PRE_RESIZE_TCL     = $(FLOW_DIR)/resize.tcl
+
 # ----------------------------------------------------------------------------
 # clock and timing repair
 # ----------------------------------------------------------------------------

@@ -101,12 +101,20 @@ foreach {instance name net parent master} $gates {
 # comp_clk leaves the block for the comparator, whose decision returns on comp
 create_generated_clock -name comp_clk -source [get_ports clk] -combinational [driver comp_clk]
 
+# The reset register's clock, clk while convert is low. It is defined on the
+# gate's NAND output, ahead of the inverter, so that the clock hides the
+# gate from the inferred clock-gating check, which the multicycle settings
+# below would move by a cycle.
+lassign [gate_pins reset_gate clk] clock enable
+create_generated_clock -name reset_clock -source [get_ports clk] -combinational -invert \
+  [get_pins -of_objects [get_cells -of_objects $clock] -filter "direction == output"]
+
 # A gate's own clock hides its enable from the inferred clock-gating checks,
 # so each enable carries data checks against the gate's clock input. An OR or
 # NOR gate's enable may change only while its clock input is high, the
-# comp_clk gate's only while clk is low. A data check is a zero-cycle check,
-# so the multicycle settings move setup to the next edge after the launch
-# and hold to the launching edge itself.
+# comp_clk and reset gates' only while clk is low. A data check is a
+# zero-cycle check, so the multicycle settings move setup to the next edge
+# after the launch and hold to the launching edge itself.
 proc gate_check {instance clock_net setup hold} {
   lassign [gate_pins $instance $clock_net] clock enable
   set_data_check -${setup}_from $clock -to $enable -setup 0.0
@@ -122,6 +130,7 @@ foreach {instance name net parent master} $gates {
   gate_check $instance $parent fall rise
 }
 gate_check comp_gate clk rise fall
+gate_check reset_gate clk rise fall
 
 # The code register takes bits 9 to 1 at the falling edge of cycle 10, and
 # none of them changes there: bit i changes only at the falling edges of

@@ -74,16 +74,20 @@ module sar_control (
   // --------------------------------------------------------------------------
   // Phases
   // --------------------------------------------------------------------------
-  // reset is the one phase register on the free-running clock, high in
-  // cycles 11 to 15. convert (comp_clk enable, falling edges 0 to 10) and
-  // window (falling edges 10 to 12) change only at falling edges of their own
-  // gated clock, which runs in cycles 0, 10 and 12, and follows clk in reset.
+  // reset is high in cycles 11 to 15 and changes at rising edges, which its
+  // gate passes only while convert is low (cycles 11 to 15 and 0). convert
+  // (comp_clk enable, falling edges 0 to 10) and window (falling edges 10 to
+  // 12) change only at falling edges of their own gated clock, which runs in
+  // cycles 0, 10 and 12. Both gates follow clk in reset.
 
   logic convert;
   logic window;
   logic phase_clock;
+  logic reset_clock;
 
-  always_ff @(posedge clk or negedge rst_n)
+  reset_clock_gate reset_gate (.clk, .enable(~convert), .gated(reset_clock));
+
+  always_ff @(posedge reset_clock or negedge rst_n)
     if (!rst_n) reset <= 1'b1;
     else        reset <= high[2] & low[3] | high[3];
 
@@ -304,6 +308,24 @@ module comparator_clock_gate (
 );
 
   assign comp_clk = clk & convert;
+
+endmodule
+
+// ----------------------------------------------------------------------------
+// Reset clock gate
+// ----------------------------------------------------------------------------
+// Passes the high half of each cycle while enable is high. enable changes at
+// falling edges, while clk holds the output low. The enable is inverted
+// outside, so that clk reaches one NAND gate.
+
+(* keep_hierarchy *)
+module reset_clock_gate (
+  input  logic clk,
+  input  logic enable,
+  output logic gated
+);
+
+  assign gated = clk & enable;
 
 endmodule
 
