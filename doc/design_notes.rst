@@ -185,13 +185,16 @@ The shared deck runner now links each project file that a deck names into the ru
 ----------------------------------
 
 The flow's power report gave the logic 2.08 uW at tt, of which 0.65 uW went to the clock tree and gates and 0.44 uW to ten flip-flops clocked on every edge.
-The logic now has three sinks of its own on the free-running clock: the first stage of a ripple frame counter, the reset register, and the comp_clk gate, beside the OR gates of the gated clocks.
+The clocking below was written before the logic was rebuilt, with OR gates, and is given here as built after notes 28 to 30 and the attempts on logic_power.
+The logic has three sinks of its own on the free-running clock: the first stage of a ripple frame counter, the comp_clk gate and the reset gate, beside the NOR gates of the phase clock and the two group clocks. One clkbuf_1 drives them, and no clock tree is built.
 The counter runs one state ahead of the cycle (0 in reset and in cycle 15, 1 in cycle 0) and ripples just after each rising edge.
 A decode of an even count can pulse while it ripples, so decodes drive only gate enables, which are sampled at falling edges, and outputs in which a register masks them.
-Each SAR bit has its own gated clock with three falling edges a frame (reload in cycle 11, trial, decision). The MSB reloads to one, its trial, so it has two.
+Each SAR bit has its own NOR-gated clock with three falling edges of clk a frame (reload in cycle 11, trial, decision). The MSB is reloaded to one, its trial, so it has two.
+The bit gates of bits 9 to 5 hang on one group clock, which passes clk in cycles 1 to 5 and 11, and those of bits 4 to 0 and the code register on the other, which passes it in cycles 5 to 11, so the bit gates see fewer edges than clk.
+The reset register is clocked by clk gated with the inverse of convert, so it sees only the rising edges of cycles 11 to 15 and 0.
 While rst_n is low every gate passes clk, so every register takes its reset value on clock edges even when rst_n has been low since power-up.
 The code is taken at the falling edge of cycle 10, together with the last decision, and valid is high in cycle 11.
-No SAR or code register is clocked by comp.
+No SAR or code register is clocked by comp or by a strobe from the comparator.
 
 The clocks that STA needs are listed in the table below.
 
@@ -199,17 +202,20 @@ The clocks that STA needs are listed in the table below.
 Clock                     Defined on                                          Waveform
 ========================  ==================================================  =====================================
 clk                       port clk                                            1250 ns
-count0                    output of the counter's first stage                 clk divided by two, edges 1 3 5
-count1, count2, count3    output of each later stage                          its master divided by two, edges 2 4 6
-phase_clock               output of its gate                                  clk, combinational (cycles 0, 10, 12)
-sar_clock0 to sar_clock9  output of each bit's gate                           clk, combinational
-code_clock                output of its gate                                  clk, combinational (cycle 10)
+count0                    clock pin of the counter's second stage             clk divided by two, edges 1 3 5
+count1, count2            clock pin of each later stage                       its master divided by two, edges 2 4 6
+group_clock0, 1           output of each group's NOR gate, inverted           clk, combinational
+phase_clock               output of its NOR gate, inverted                    clk, combinational (cycles 0, 10, 12)
+sar_clock0 to sar_clock9  output of each bit's NOR gate                       its group clock, combinational
+code_clock                output of its NOR gate                              group_clock0, combinational (cycle 10)
 comp_clk                  port comp_clk                                       clk, combinational
+reset_clock               output of the reset gate's NAND, inverted           clk, combinational (cycles 11 to 15, 0)
 ========================  ==================================================  =====================================
 
 The remap pins and test_mode are static while converting, so paths from them are false.
 The drivers, sampler and reset switch have no hold requirement, so the outputs carry no hold check and get no delay cells.
-Each gate's enable must change while clk is high, which the flow checks as a clock-gating check.
+The enable of each NOR gate must change while its clock input is high, and the enable of the comp_clk and reset gates (convert) while clk is low, which the flow checks as data checks on each gate.
+Synthesis buffers are removed, and placement repair may only resize drivers or add buf_1.
 
 25. Comparator energy per decision
 ----------------------------------
@@ -244,9 +250,25 @@ The flow bench then read 1.1155 uW (`signoff sim signoff/adc.toml flow --corner 
 
 With the slow and fast Liberty loaded in one session, a generated clock's latency mixed the two corners, and the hold repair inserted delay cells for violations of about 0.5 ns at the bit gates that neither corner has on its own.
 The flow now repairs neither setup nor hold, and the flow bench times each corner in its own session. Both corners then meet hold with no delay cell (0.678 ns slow, 0.226 ns fast).
+The flow's own finish report, whose session loads both corners, still counts hold violations from the mixed latencies (12 in the build of the landed logic); the slack rows read the flow bench's sessions of one corner each.
 
 30. Clock step cloned the group clocks' inverters
 -------------------------------------------------
 
 Left free, the clock step cloned the inverters of the group clocks and then crashed on them (signal 11), as in note 20.
 The gate cells are now kept as synthesized (set_dont_touch in flow/clock_buffer.tcl).
+
+31. Placement repair with the smallest buffer
+---------------------------------------------
+
+Each buffer that placement repair puts on a decoder line switches with the line, and the repair used buf_4 to buf_8.
+Marking every buffer cell unusable stopped the repair ("RSZ-0022 no buffers found"), and blocking only buf_* and clkbuf_* made it use 13 clkdlybuf4s18_2 delay buffers instead.
+Every cell whose function is a plain buffer is now unusable except buf_1 (flow/resize.tcl).
+The routed logic still has max-slew violations in the flow's finish report: 16 of 0.04 ns against the 1.50 ns limit before this change, at the segment selects' inputs, and 19 of at most 0.02 ns after it, at the pins of one net and its repair buffers. No row gates them, and they are not mended.
+
+32. Reset gate: enable not found, clock step crash and a false hold check
+-------------------------------------------------------------------------
+
+Written as clk & ~convert, the reset register's gate was synthesized as an inverter on clk and a NOR, so no cell had clk and an enable as inputs and the constraints stopped ("enable input of reset_gate: found 0"). convert is now inverted outside the gate's module, so clk reaches exactly one NAND.
+The clock step then crashed (signal 11) after it had cloned the gate's inverter, as in note 30, so the gate's cells are kept as synthesized too.
+With reset_clock defined on the inverter's output, OpenSTA also applied its own clock-gating check to the NAND, and the multicycle settings moved that check's hold by a cycle, so hold slack read -1248.8 ns (slow) and -1249.7 ns (fast). The clock is now defined on the NAND's output, inverted, as the group clocks are, and only the data checks time the enable.
