@@ -36,7 +36,7 @@ A finding whose part is not built yet says so, and its part stands in signoff/pe
      - Integer codes of model and transistors differ at a code edge.
      - blocks agreement
      - Residue-refined values are compared with the model's noise off.
-     - The agreement bench (row agreement) compares refined values with the model's noise off and one threshold for both sides. tests/test_agreement.py holds a known pair, a tie at a code edge (codes 512 and 511, 0.002 LSB apart once refined) and the worst in both orders. At ss_cold the fourth input converted to 391 on transistors and 390 in the model, and the refined values agreed within 0.003 LSB.
+     - The agreement bench (row agreement) compares refined values with the model's noise off and one threshold for both sides. tests/test_agreement.py holds a known pair, a tie at a code edge (codes 512 and 511, 0.002 LSB apart once refined) and the worst in both orders. An earlier account said that at ss_cold the fourth input converted to 391 on transistors and 390 in the model. With the model refined at its own trip point (finding D1) both sides converted every input to the same code at ss_cold (391 for the fourth), with the old comparator and with the new one.
    * - R5
      - A sub-DAC weight in units of the sub-LSB always reads 16.
      - blocks sub_dac_weight
@@ -60,7 +60,7 @@ A finding whose part is not built yet says so, and its part stands in signoff/pe
    * - R9
      - A 5 mV comparator offset hides the end codes from a ramp that starts at 0 V.
      - can block trim_yield
-     - The ramp runs past each end of the range by the mean trip point plus four times the comparator_offset row's 2.5 mV sigma limit, both referred to the input (12.9 mV at tt), and the model draws the offset from a Gaussian of that sigma (finding D3).
+     - The ramp runs past each end of the range by the mean trip point plus four times the comparator_offset row's 2.5 mV sigma limit, both referred to the input (13.3 mV at tt), and the model draws the offset from a Gaussian of that sigma (finding D3).
      - The comparator_offset row holds the trip point's sigma within 2.5 mV at T, so four sigma at the input fits the over-range. The calibration bench draws the offset from a Gaussian of 2.5 mV sigma about the corner's own trip point, and a refused record counts against the yield (refused_draws). tests/test_tester.py passes a draw at four sigma plus the mean at both ends and refuses one three codes beyond the over-range.
    * - R10
      - The sampler and vcm reset barely conduct at ss_cold.
@@ -142,7 +142,7 @@ The table below keeps each finding with its fix and the test or run that covers 
    * - C5
      - The input network's kT/C alone took 30 to 41% of the noise budget, with the StrongARM's own noise estimated at 0.25 to 0.5 LSB.
      - degrades the noise budget and sndr
-     - Pair in weak inversion behind a long tail, 76 fF on each integration node.
+     - Pair in weak inversion behind a long tail, 76 fF on each integration node (since replaced by the dynamic-bias preamp of finding E1).
      - The comparator_noise row, an estimate from .noise with the network included, within 0.25 LSB rms at every corner.
    * - C6
      - A trip-point sigma of 3.9 mV put three sigma beyond the 10 mV over-range of the calibration ramp.
@@ -154,3 +154,70 @@ The table below keeps each finding with its fix and the test or run that covers 
      - degrades the sizing record
      - tables/make_delays.py writes tables/delay_driver.csv and tables/delay_comparator.csv from the blocks' netlists at each corner, cited at the devices.
      - `make delays`. The table corrected the driver's comment (83 ns, not 61 ns, for a 4-unit segment rising at ss_cold).
+
+4. Findings on the landed design
+--------------------------------
+
+The landed design was reviewed from a clean-clone CI run, the whole-ADC waveforms at ss_cold, short simulations of the comparator's trip point and a split-supply copy of the power deck.
+The table below keeps each finding with its fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The model was refined with the transistors' threshold, so its own trip point cancelled. At ss_cold the transistors' bracket ran from 0.281 to 0.447 mV while the model took 0.168 mV from a deck whose plates were held through 2 kOhm.
+     - degrades agreement
+     - The agreement refines the model at its own trip point and the transistors at each end of their bracket (durable_segments/agreement.py). The parameter deck holds every plate with its real driver behind the kit inverter and takes the trip point with the plates of codes 50 and 957, and the model takes their mean. The comparator bench loads the plates the same way.
+     - tests/test_agreement.py (a model that converts exactly as the transistors but claims a trip point 0.3 mV higher shows 0.36 LSB, where a shared threshold gave zero). The agreement bench prints the model's trip point against the bracket, held by the project row trip_agreement within 0.25 LSB at every corner. With the new comparator the agreement bench at ss_cold put the model's trip point (0.349 mV) inside the transistors' bracket (0.279 to 0.444 mV), 0.099 LSB from its far end, with every code equal on both sides (`signoff sim signoff/adc.toml agreement --corner ss_cold --samples 0`). The README gives every corner from the whole sign-off run.
+   * - D2
+     - The power bench subtracted the 0.018 uW that its rising staircase pushed back into vcm.
+     - degrades power
+     - A source that sinks on average counts as zero, and the input steps from mid-scale to 80%, 20% and back to mid-scale.
+     - tests/test_power_bench.py (a sinking vcm counts as zero, a missing source fails). The power bench at tt reads -0.00003 uW on vcm and counts it as zero (vcm_counted_uw).
+   * - D3
+     - The 10 mV over-range at the input held only 3.55 sigma of the offset measured at T, and the uniform 5 mV offset draw could never be refused.
+     - degrades trim yield
+     - The ramp's over-range is the mean trip point plus four times the 2.5 mV sigma limit, both referred to the input through the sampling share of T's capacitance (13.3 mV at tt). The calibration bench draws the offset from a Gaussian of 2.5 mV sigma about the corner's own trip point.
+     - tests/test_tester.py: four sigma plus the mean passes at both ends, three codes beyond the over-range is refused with "never reached code 0" or "code 1023". The calibration bench prints refused_draws. The calibration bench at tt ramps 13.31 mV past each end, draws offsets up to 2.90 sigma and refuses no record (refused_draws = 0, `signoff sim signoff/adc.toml calibration --corner tt --samples 0`).
+
+5. Findings on the power revision's plan
+----------------------------------------
+
+The power revision's plan was reviewed by hand, with short transients of the comparator and a small Icarus model of the proposed sequencing.
+The table below keeps each finding with its fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Stopping the comparator's tail at the decision saves about 43 fJ of 900 fJ and floats the losing latch node, so the SR latch's first buffer conducts up to 10.8 uA at ff_hot.
+     - blocks comparator_power
+     - A dynamic-bias preamp and a separate latch (blocks/comparator.sp): the pair discharges two 25 fF integration nodes into a 0.46 pF tail capacitor, so its integration ends after a fixed common-mode drop, and a latch of PMOS inputs with its nodes reset to vss decides. The stop devices cut the tail only after a buffered latch output has switched, so both latch nodes have reached vdd and vss and none floats, and the tail, the integration nodes and the latch's inner nodes are all precharged while clk is low, so every decision starts from one state.
+     - The comparator bench prints the supply current late in the high phase and the energy per decision against overdrive at every corner. At ff_hot it draws 0.022 uA late in the high phase, and a decision at 0.5 LSB takes 0.327 pJ at tt and 0.416 pJ at ff_hot (`signoff sim signoff/adc.toml comparator --corner C --samples 0`, schematic comparator on the extracted array). The project row comparator_power holds the comparator with its clock buffer at 0.150 uW at tt, within 0.20 uW.
+   * - E2
+     - A SAR bit clocked by comp gets no edge when a decision repeats the last one, and a strobe taken inside the comparator leads its data.
+     - blocks linearity and agreement
+     - Every SAR clock is derived from clk: bit k is clocked by the falling edge of clk gated by the held decode of its own cycles (rtl/sar_control.sv). No register is clocked by comp.
+     - The logic bench converts 0.95 of vref right after a conversion that ended on comp = 0. The logic bench passed all 3313 checks, and the adc bench at tt converted its nine inputs with a code error of 0.469 LSB on the new logic and comparator.
+   * - E3
+     - With rst_n held low from power-up a bit clocked only at its own decode never takes its reset value.
+     - blocks logic_reset
+     - While rst_n is low every gated clock passes clk.
+     - The reset test holds rst_n low from time zero. It counted no unknown output.
+   * - E4
+     - Two edges a bit convert 705 LSB to 768, and the budget's lines did not add up.
+     - budget
+     - Three edges a bit (reload, trial, decision), a ripple counter with held decodes, logic budgeted at 0.40 uW and the total at 0.80 uW.
+     - The logic bench converts 705 LSB. The project row logic_power holds the flow's report at tt within 0.40 uW. The logic bench's 705 LSB case passed. The flow's report gave 1.0793 uW after three recorded attempts (doc/attempts/logic_power.rst), so logic_power and the 0.80 uW budget (project row power_budget, 1.430 uW) stand in signoff/pending.
