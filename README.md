@@ -118,19 +118,20 @@ tests/cases/parameters_tt.txt is one such file, written by that module at tt.
 The agreement and calibration benches each run these simulations themselves, so no bench reads another's result.
 
 The agreement bench runs the whole converter on transistors at the nine inputs of the adc bench beside the block simulations, then converts the same inputs in the model with its noise off.
-Both sides are refined by their end-of-conversion residues with one threshold, taken at each end of the transistors' bracket, and the larger difference is printed.
-At ss_cold two inputs converted one code apart (391 on transistors and 390 in the model, and 958 and 957), which is the tie at a code edge that integer codes would have counted as a whole LSB. Their refined values agreed within 0.005 LSB.
+Each side is refined by its end-of-conversion residues at its own threshold: the model at its own trip point, and the transistors at each end of their bracket. The larger difference is printed, and so are the model's trip point, the bracket and the trip point's distance from the bracket's far end in LSB (trip_error_lsb, held by the project row trip_agreement).
+An earlier account of this bench said that at ss_cold two inputs converted one code apart (391 on transistors and 390 in the model, and 958 and 957). That came from refining both sides at the transistors' threshold, which also hid the model's own trip point. Refined at their own thresholds, both sides converted every input to the same code at ss_cold (`signoff sim signoff/adc.toml agreement --corner ss_cold --samples 0`, with the old comparator and with the new one).
 
-The calibration bench draws every unit capacitor 200 times at 1% sigma with a fixed seed, and the comparator's trip point uniformly over 5 mV either side of the corner's own.
+The calibration bench draws every unit capacitor 200 times at 1% sigma with a fixed seed, and the comparator's trip point from a Gaussian of 2.5 mV sigma, the comparator_offset row's limit, about the corner's own.
 The identification row fits the static test-mode INL of each draw with 0.1 LSB rms of seeded noise added, and divides the rms error of the identified segment deviations by their rms spread, pooled over the draws (per draw, median 0.056 and 90th percentile 0.083 at tt).
 For trim_yield each draw goes through the whole tester procedure: a production record from a ramp of 32 samples a code with the comparator noise on, the fit, the two-ended assignment, the pins written, read back and confirmed by a normal-mode record. The row then judges the draw's static INL after reassignment with the noise off.
 Before reassignment only 60% of the draws peak within 1.0 LSB at tt (90th percentile 1.50 LSB), and after it 100% do (90th percentile 0.71 LSB). The confirming records, which carry the comparator noise, pass for 98.5% of the draws.
 A one-ended fill, printed beside the specified procedure and gating nothing, reaches a 90th percentile of 0.53 LSB.
 doc/datasheet.rst, section 7, describes the procedure.
 
-The logic bench (benches/logic_bench.sv) runs rtl/sar_control.sv around the model with ideal capacitors in Verilator and makes 3249 checks: the frame (half a cycle of hold before the first decision, comp_clk never high while the sampler is on, exactly ten decisions, valid for one cycle in sixteen), the decoder against the specification's formula for all sixteen segment codes in both modes, remaps that are permutations (reversed, shuffled) and that are not (a repeated position, position 15, all pins zero), and the code at the middle of 22 known codes in each case.
+The logic bench (benches/logic_bench.sv) runs rtl/sar_control.sv around the model with ideal capacitors in Verilator and makes 3313 checks: the frame (half a cycle of hold before the first decision, comp_clk never high while the sampler is on, exactly ten decisions, valid for one cycle in sixteen), the decoder against the specification's formula for all sixteen segment codes in both modes, remaps that are permutations (reversed, shuffled) and that are not (a repeated position, position 15, all pins zero), and the code at the middle of 22 known codes in each case, with a conversion at 0.95 of vref right after one that ended on comp = 0 and one at 705 LSB (findings E2 and E4).
 The reset test (tests/reset/reset_tb.sv) runs the logic in Icarus with rst_n held low from time zero, released, asserted in cycle 5 of a conversion and released again, and counts every output bit that is ever unknown after the first clock edges.
-The flow script (flow/run_flow.sh) takes the logic through the stock OpenROAD flow for sky130hd with the slow and fast corners, a 5% derate and generated clocks on the three gated clocks, then simulates the routed netlist in Icarus for its switching activity and reports its power at tt.
+The flow script (flow/run_flow.sh) takes the logic through the stock OpenROAD flow for sky130hd with one clock buffer and no clock tree, no port buffers and no timing repair, then times the routed netlist at the slow and fast corners in a session each with a 5% derate and a generated clock on every counter stage and gate (doc/design_notes.rst, note 24), counts the register endpoints that no check reaches, simulates the routed netlist in Icarus for its switching activity and reports its power at tt.
+The flow's finish report lists max-slew violations of at most 0.02 ns on one net and hold violations from its own session, which loads both corners; no row gates them (notes 29 and 31).
 
 The tests of the model's findings are listed in the table below.
 
@@ -140,7 +141,7 @@ The tests of the model's findings are listed in the table below.
 | R6, remaps that are not permutations | logic bench cases (repeat, position 15, all zero), and tests/test_tester.py (a map with a repeat or position 15 is not written, a pin file that is not a permutation is refused) |
 | R7, records in the wrong mode | tests/test_inl.py (a normal-mode record is refused for identification, a header without pins is refused) |
 | R8, garbled records | tests/test_inl.py and tests/test_tester.py with the cases in tests/cases/ (nan, inf, a missing and a duplicate code, a nonzero endpoint, a garbled line, three truncated files), and a sensitivity rank other than the model's 20 |
-| R9, end codes hidden by offset | calibration bench: ramp from 10 mV below zero to 10 mV above full scale, offsets drawn over 5 mV either side, refused_draws = 0 at every corner |
+| R9 and D3, end codes hidden by offset | calibration bench: ramp from 13.3 mV below zero to 13.3 mV above full scale (the mean trip point and four times the 2.5 mV sigma limit, referred to the input), offsets drawn from a Gaussian of 2.5 mV sigma, refused_draws = 0 at every corner. tests/test_tester.py: four sigma plus the mean passes at both ends, and a draw beyond the over-range is refused |
 | R13, yield judged on a noisy record | calibration bench: the row judges static INL, and the confirming records' pass rate is printed as confirmed_pct |
 
 `make test_mode` runs the nine inputs of the adc bench on transistors in test mode (benches/adc_test_mode.sp). At tt it gave a code error of 0.517 LSB, with codes 50, 164, 277, 390, 504, 617, 731, 844 and 957 (schematic blocks, extracted array, run on the final design).
