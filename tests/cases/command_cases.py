@@ -10,6 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from durable_segments import block_parameters                                # noqa: E402
 from durable_segments.inl import write_record                                # noqa: E402
@@ -17,11 +18,11 @@ from durable_segments.model import Model, Setting                            # n
 from durable_segments.tester import (assign_two_ended, identification_record,  # noqa: E402
                                      identify, pins_of, positions_of, raised, read_back,
                                      read_parameters, sensitivity, static_record, write_pins)
+from inl_cases import PLANTED, edit                                          # noqa: E402
 
 CASES     = ROOT / "tests" / "cases"
 SCRATCH   = ROOT / "build" / "command_cases"
 GENERATOR = "tests/cases/command_cases.py"
-PLANTED   = {"seg3": +0.006, "seg9": -0.004, "seg12": +0.0025}   # as in inl_cases.py
 OVER      = {"seg7": +0.05}      # 3.2 LSB, more than any assignment can hide
 
 
@@ -54,17 +55,6 @@ def trimmed(name, plates, matrix, test_record=None):
     confirming = record(model, Setting(remap=read_back(model, positions)), plates)
     write_record(CASES / f"inl_{name}_confirming.csv", confirming)
     return positions
-
-
-def edit(text, code, row):
-    """Replace the row of one code; None removes it."""
-    lines = text.split("\n")
-    index = lines.index("code,inl_lsb") + 1 + code
-    if row is None:
-        del lines[index]
-    else:
-        lines[index] = row
-    return "\n".join(lines)
 
 
 def main():
