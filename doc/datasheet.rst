@@ -73,46 +73,51 @@ Sample rate                 50 kS/s
 4. Electrical characteristics
 -----------------------------
 
-Every figure in the table below was printed by the whole sign-off run ``signoff run signoff/adc.toml`` on the final design, which CI repeats.
+Every figure in the tables below was printed by the whole sign-off run ``signoff run signoff/adc.toml`` inside the CI run of commit b81e4e0 (README, section 8), which CI repeats on every commit.
 The worst figure over the corners is given, with its corner, and the margin is its distance from the limit.
 Transistor figures come from the schematic blocks with the extracted DAC array, and model figures from the real-number model with its parameters from block simulations at the same corner.
 
 =========================  ======================  ====================  =============  ==========================================
 Row                        Limit                   Worst figure          Margin         Source
 =========================  ======================  ====================  =============  ==========================================
-Power                      at most 6 uW            2.700 uW (tt)         3.300 uW       transistors (analog) and the flow's report
-Code error, typical        at most 1.0 LSB         0.678 LSB (tt)        0.322 LSB      transistors, five mismatch samples
-Code error, corners        at most 2.5 LSB         0.501 LSB (ss_cold)   1.999 LSB      transistors, every corner
-Comparator decision        at most 50 ns           17.07 ns (ss_cold)    32.93 ns       schematic comparator with wire loads
-Sub-DAC weight             15.7 to 16.3 LSB        15.953 LSB (ff_hot)   0.253 LSB      extracted array, every corner
+Power                      at most 6 uW            1.430 uW (tt)         4.570 uW       transistors (analog) and the flow's report
+Code error, typical        at most 1.0 LSB         0.693 LSB (tt)        0.307 LSB      transistors, five mismatch samples
+Code error, corners        at most 2.5 LSB         0.537 LSB (ff_hot)    1.963 LSB      transistors, every corner
+Comparator decision        at most 50 ns           29.74 ns (ss_cold)    20.26 ns       schematic comparator with wire loads
+Sub-DAC weight             15.7 to 16.3 LSB        15.952 LSB (ff_hot)   0.252 LSB      extracted array, every corner
 Identification             at most 0.25            0.0554 (ss_cold)      0.1946         model, 200 draws at every corner
-Trim yield                 at least 90%            99.0% (ss_cold)       9.0%           model, 200 draws at every corner
-Agreement                  at most 0.5 LSB         0.024 LSB (ff_hot)    0.476 LSB      model against transistors, every corner
-SNDR (stretch)             at least 57 dB          58.74 dB (ff_hot)     1.74 dB        model, comparator noise an estimate
-Logic bench                no failure              0 of 3249 checks                     RTL around the model
+Trim yield                 at least 90%            99.0% (ff_hot)        9.0%           model, 200 draws at every corner
+Agreement                  at most 0.5 LSB         0.100 LSB (ss_cold)   0.400 LSB      model against transistors, every corner
+SNDR (stretch)             at least 57 dB          58.47 dB (ff_hot)     1.47 dB        model, comparator noise an estimate
+Logic bench                no failure              0 of 3313 checks                     RTL around the model
 Reset test                 no unknown output       0                                    RTL in Icarus
 Route violations           none                    0                                    stock OpenROAD flow
-Setup slack, slow          at least 0              366.15 ns             366.15 ns      routed, 5% derate
-Hold slack, slow           at least 0              0.928 ns              0.928 ns       routed, 5% derate
-Setup slack, fast          at least 0              372.45 ns             372.45 ns      routed, 5% derate
-Hold slack, fast           at least 0              0.282 ns              0.282 ns       routed, 5% derate
+Setup slack, slow          at least 0              367.17 ns             367.17 ns      routed, 5% derate
+Hold slack, slow           at least 0              0.658 ns              0.658 ns       routed, 5% derate
+Setup slack, fast          at least 0              372.74 ns             372.74 ns      routed, 5% derate
+Hold slack, fast           at least 0              0.217 ns              0.217 ns       routed, 5% derate
 =========================  ======================  ====================  =============  ==========================================
 
-The project's own rows, in the table below, hold the budgets that the specification's rows depend on.
+The project's own rows, in the table below, hold the budgets that the specification's rows and the power revision depend on. Logic power and the power budget are missed and stand in signoff/pending.
 
 =========================  ======================  ====================  =============  ==========================================
 Row                        Limit                   Worst figure          Margin         Source
 =========================  ======================  ====================  =============  ==========================================
-Bottom-plate weights       at most 0.125 LSB       0.086 LSB (ff_hot)    0.039 LSB      extracted array, 21 weights
-Comparator noise           at most 0.25 LSB rms    0.198 LSB (ff_hot)    0.052 LSB      estimate from .noise, input network included
-Comparator offset sigma    at most 2.5 mV          2.41 mV (tt)          0.09 mV        schematic, 30 mismatch samples
-Sampler settling           at most 6250 ns         698 ns (ss_cold)      5552 ns        schematic blocks on the extracted array
+Bottom-plate weights       at most 0.125 LSB       0.087 LSB (ff_hot)    0.038 LSB      extracted array, 21 weights
+Comparator noise           at most 0.25 LSB rms    0.221 LSB (ff_hot)    0.029 LSB      estimate from .noise, input network included
+Comparator offset sigma    at most 2.5 mV          1.80 mV (tt)          0.70 mV        schematic, 30 mismatch samples
+Trip agreement             at most 0.25 LSB        0.099 LSB (ss_cold)   0.151 LSB      model's trip point against the transistors' bracket
+Comparator power           at most 0.20 uW         0.150 uW (tt)         0.050 uW       comparator and its clock buffer, transistors
+Logic power                at most 0.40 uW         1.079 uW (tt)         missed         the flow's report, three recorded attempts
+Power budget               at most 0.80 uW         1.430 uW (tt)         missed         power bench and the flow's report
+Unconstrained endpoints    none                    0                                    routed, both corners
+Sampler settling           at most 6250 ns         697 ns (ss_cold)      5553 ns        schematic blocks on the extracted array
 Reset settling             at most 6250 ns         753 ns (ss_cold)      5497 ns        schematic blocks on the extracted array
 Driver settling            at most 625 ns          121 ns (ss_cold)      504 ns         schematic blocks on the extracted array
 =========================  ======================  ====================  =============  ==========================================
 
 The code error compares each integer output code with the line through the two end conversions, each refined by its end-of-conversion residue, at nine DC inputs from 5% to 95% of vref through 10 kOhm, in normal mode with the pins unprogrammed.
-In test mode the same inputs gave 0.517 LSB at tt (``make test_mode``, transistors).
+In test mode the same inputs gave 0.517 LSB at tt (``make test_mode`` on the design of commit b81e4e0, transistors).
 
 5. Frame timing
 ---------------
@@ -134,18 +139,23 @@ The comparator takes 8.8 to 29.9 ns to decide at 0.45 mV of overdrive (tables/de
 6. Power
 --------
 
-The power at 50 kS/s, 1.8 V and 27 C is broken down in the table below (power bench at tt, ``signoff run signoff/adc.toml``).
+The power at 50 kS/s, 1.8 V and 27 C is broken down in the table below (power bench and flow bench at tt in the sign-off run of section 4). Each analog part has its own supply pin in the bench, averaged over four conversions whose input steps from mid-scale to 80%, 20% and back, and a source that sinks on average counts as zero.
 
 =====================================  ==========  =====================================================
 Part                                   Power       Source
 =====================================  ==========  =====================================================
-vdd (comparator, drivers, switches)    0.469 uW    transistors, four whole frames
-vref (DAC switching)                   0.172 uW    transistors, four whole frames
-vcm                                    -0.018 uW   transistors; the top-plate charge returns through vcm
-Analog total                           0.623 uW
-Logic                                  2.077 uW    flow report at tt Liberty, activity from the routed netlist
-Total                                  2.700 uW    limit 6 uW
+Comparator with its SR latch           0.130 uW    transistors, vdd_comparator
+Comparator's clock buffer              0.020 uW    transistors, vdd_clock
+Drivers' and switches' kit cells       0.020 uW    transistors, vdd
+DAC switching                          0.180 uW    transistors, vref
+vcm                                    0 uW        transistors; it sinks 0.00003 uW on average, counted as zero
+Analog total                           0.351 uW
+Logic                                  1.079 uW    flow report at tt Liberty, activity from the routed netlist
+Total                                  1.430 uW    limit 6 uW; the power revision's budget of 0.80 uW is missed
 =====================================  ==========  =====================================================
+
+With the model's median SNDR at tt from the same run (58.58 dB, an ENOB of 9.44 bits), the Walden figure of merit P / (2^ENOB fs) is 41 fJ a conversion step. The analog parts alone come to 10 fJ a conversion step.
+The comparator takes 0.327 pJ a decision at 0.5 LSB overdrive at tt and 0.416 pJ at ff_hot (comparator bench, ``signoff sim signoff/adc.toml comparator --corner C --samples 0``, schematic).
 
 7. Production test and calibration
 ----------------------------------
@@ -157,7 +167,7 @@ The tester procedure (durable_segments/tester.py) runs as follows.
 
 1. The sensitivity matrix is built from the real-number model in test mode, with one static INL column for each of 23 capacitors (the fifteen segments, b5, b4, the four sub-DAC plates, Cb and Ct) raised by 0.1%.
 2. Its singular values are taken, and the rank is set at the largest drop between neighbours. It must equal the model's rank of 20 (21 switched plate weights, less the gain that the endpoint line takes out), or the procedure stops.
-3. The tester sets test_mode and clears the pins, then takes an INL record from a ramp that runs 12.9 mV below zero to 12.9 mV above full scale at no fewer than 32 samples a code (the mean trip point plus four times the 2.5 mV offset sigma, both referred to the input), so that a 4-sigma comparator offset cannot hide an end code.
+3. The tester sets test_mode and clears the pins, then takes an INL record from a ramp that runs 13.3 mV below zero to 13.3 mV above full scale at no fewer than 32 samples a code (the mean trip point plus four times the 2.5 mV offset sigma, both referred to the input), so that a 4-sigma comparator offset cannot hide an end code.
 4. The minimum-norm fit of the record gives each capacitor's deviation from their mean, and the residual ratio is printed.
 5. The segments are assigned greedily from both ends at once. Segment 1 takes the capacitor that keeps its running sum of deviation smallest, then segment 15 does the same from the top, and so on inwards.
 6. The assignment is checked to be a permutation, written as the fifteen pins, read back from the converter and compared.
@@ -170,21 +180,22 @@ A truncated, garbled, non-finite, duplicated or wrong-mode record is refused wit
 7.2 Results
 ~~~~~~~~~~~
 
-The table below gives the calibration bench's figures at each corner, from the model over 200 fixed-seed draws of every unit capacitor at 1% sigma, with the comparator's trip point drawn over 5 mV either side.
+The table below gives the calibration bench's figures at each corner, from the model over 200 fixed-seed draws of every unit capacitor at 1% sigma, with the comparator's trip point drawn from a Gaussian of 2.5 mV sigma (the comparator_offset row's limit) about the corner's own.
 
 =====================================================  ========  ========  ========
 Figure                                                 tt        ss_cold   ff_hot
 =====================================================  ========  ========  ========
-Identification error over spread, pooled               0.0553    0.0554    0.0553
+Identification error over spread, pooled               0.0554    0.0554    0.0553
 Identification error over spread, 90th percentile      0.083     0.083     0.084
-Residual ratio of the fit, median                      0.130     0.114     0.135
+Residual ratio of the fit, median                      0.141     0.111     0.146
 Peak static INL before reassignment, 90th percentile   1.50 LSB  1.49 LSB  1.52 LSB
-Peak static INL after reassignment, 90th percentile    0.71 LSB  0.72 LSB  0.72 LSB
-Draws within 1.0 LSB after reassignment (trim yield)   100%      99.0%     99.5%
-Confirming records within 1.0 LSB (noise on)           98.5%     98.5%     97.5%
-SNDR after reassignment, median (estimate)             58.84 dB  59.25 dB  58.74 dB
-SNDR after reassignment, 10th percentile (estimate)    57.95 dB  58.24 dB  57.84 dB
-One-ended fill, peak INL 90th percentile (no row)      0.53 LSB  0.53 LSB  0.53 LSB
+Peak static INL after reassignment, 90th percentile    0.72 LSB  0.73 LSB  0.73 LSB
+Draws within 1.0 LSB after reassignment (trim yield)   99.5%     99.5%     99.0%
+Confirming records within 1.0 LSB (noise on)           99.0%     98.5%     97.5%
+SNDR after reassignment, median (estimate)             58.58 dB  59.37 dB  58.47 dB
+SNDR after reassignment, 10th percentile (estimate)    57.71 dB  58.27 dB  57.64 dB
+One-ended fill, peak INL 90th percentile (no row)      0.54 LSB  0.53 LSB  0.53 LSB
+Ramp over-range at each end                            13.3 mV   13.2 mV   13.4 mV
 Records refused                                        0         0         0
 =====================================================  ========  ========  ========
 

@@ -69,43 +69,67 @@ The first extraction, with Ct set for an estimated Cpb of 1.5 fF, gave a sub-DAC
 
 ## 3 Results
 
-Each figure below was printed by the whole sign-off run `signoff run signoff/adc.toml` on the final design (decks, logs and tables in build/signoff/adc/spec/), except those of the sub-DAC weight on the array alone, which come from `signoff run signoff/dac_array.toml`.
+Each figure below was printed by the whole sign-off run `signoff run signoff/adc.toml` inside the CI run of section 8 (commit b81e4e0, decks, logs and tables in build/signoff/adc/spec/), except those of the sub-DAC weight on the array alone, which come from `signoff run signoff/dac_array.toml` in the same CI run.
 Every transistor figure comes from the schematic blocks with the extracted DAC array, and every model figure from the real-number model with its parameters from block simulations at the same corner.
-The table gives each row of the specification and each row of the project's own with its figure. Every row is met.
+The table gives each row of the specification and each row of the project's own with its figure.
+Every row of the specification is met. Two rows of the project's own are missed and stand in signoff/pending: logic_power, after three recorded attempts (doc/attempts/logic_power.rst), and power_budget, which follows from it.
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
-| linearity_typical | at most 1.0 LSB, five mismatch samples at tt | 0.501 to 0.678 LSB | extracted array, adc bench, tt, samples 1 to 5 |
-| linearity_corners | at most 2.5 LSB at every corner | 0.469 (tt), 0.501 (ss_cold), 0.464 (ff_hot) LSB | extracted array, adc bench, tt, ss_cold and ff_hot |
-| comparator_resolution | at most 50 ns at ss_cold | 17.07 ns | schematic comparator on the extracted array, comparator bench, ss_cold |
-| sub_dac_weight (adc) | 15.7 to 16.3 LSB | 15.969 (tt), 15.976 (ss_cold), 15.953 (ff_hot) LSB | extracted array, dac bench, tt, ss_cold and ff_hot |
-| sub_dac_weight (dac_array) | 15.7 to 16.3 LSB | 15.969 (tt), 15.976 (ss_cold), 15.953 (ff_hot) LSB, with zero DRC errors and an LVS match | extracted array, dac bench in signoff/dac_array.toml |
-| power | at most 6 uW at tt | 2.700 uW (analog 0.623, logic 2.077) | analog: extracted array and schematic blocks, power bench, tt. Logic: the flow's power report at tt Liberty, 1.8 V, with activity from a gate-level run of the routed netlist |
-| identification | at most 0.25 | 0.0553 (tt), 0.0554 (ss_cold), 0.0553 (ff_hot) | model, calibration bench, 200 draws at each corner |
-| trim_yield | at least 90% | 100 (tt), 99.0 (ss_cold), 99.5 (ff_hot) % | model, calibration bench, 200 draws at each corner |
-| agreement | at most 0.5 LSB | 0.012 (tt), 0.005 (ss_cold), 0.024 (ff_hot) LSB | model against the extracted array and schematic blocks, agreement bench, every corner |
-| sndr (stretch) | at least 57 dB | 58.84 (tt), 59.25 (ss_cold), 58.74 (ff_hot) dB, median of 200 draws | model after trim, with the comparator noise estimated from .noise, calibration bench |
-| logic_bench | no failures | 0 failures of 3249 checks | RTL around the model, logic bench |
+| linearity_typical | at most 1.0 LSB, five mismatch samples at tt | 0.526 to 0.693 LSB | extracted array, adc bench, tt, samples 1 to 5 |
+| linearity_corners | at most 2.5 LSB at every corner | 0.469 (tt), 0.500 (ss_cold), 0.537 (ff_hot) LSB | extracted array, adc bench, tt, ss_cold and ff_hot |
+| comparator_resolution | at most 50 ns at ss_cold | 29.74 ns | schematic comparator on the extracted array, comparator bench, ss_cold |
+| sub_dac_weight (adc) | 15.7 to 16.3 LSB | 15.968 (tt), 15.976 (ss_cold), 15.952 (ff_hot) LSB | extracted array, dac bench, tt, ss_cold and ff_hot |
+| sub_dac_weight (dac_array) | 15.7 to 16.3 LSB | as in the adc configuration, with zero DRC errors and an LVS match | extracted array, dac bench in signoff/dac_array.toml |
+| power | at most 6 uW at tt | 1.430 uW (analog 0.351, logic 1.079) | analog: extracted array and schematic blocks, power bench, tt. Logic: the flow's power report at tt Liberty, 1.8 V, with activity from a gate-level run of the routed netlist |
+| identification | at most 0.25 | 0.0554 (tt), 0.0554 (ss_cold), 0.0553 (ff_hot) | model, calibration bench, 200 draws at each corner |
+| trim_yield | at least 90% | 99.5 (tt), 99.5 (ss_cold), 99.0 (ff_hot) % | model, calibration bench, 200 draws at each corner |
+| agreement | at most 0.5 LSB | 0.059 (tt), 0.100 (ss_cold), 0.036 (ff_hot) LSB | model against the extracted array and schematic blocks, agreement bench, every corner |
+| sndr (stretch) | at least 57 dB | 58.58 (tt), 59.37 (ss_cold), 58.47 (ff_hot) dB, median of 200 draws | model after trim, with the comparator noise estimated from .noise, calibration bench |
+| logic_bench | no failures | 0 failures of 3313 checks | RTL around the model, logic bench |
 | logic_reset | no unknown output | 0 | RTL in Icarus, reset bench |
 | route_violations | none | 0 | stock OpenROAD flow, flow bench |
-| setup and hold slack | at least 0 at slow and fast, 5% derate | setup 366.15 and hold 0.928 ns (slow), setup 372.45 and hold 0.282 ns (fast) | routed netlist, flow bench (ss_n40C_1v60 and ff_n40C_1v95 Liberty, one corner loaded at a time) |
-| bottom_plate_weights (project) | at most 0.125 LSB | 0.079 (tt), 0.074 (ss_cold), 0.086 (ff_hot) LSB | extracted array, dac bench, every corner |
-| comparator_noise (project) | at most 0.25 LSB rms | 0.187 (tt), 0.145 (ss_cold), 0.198 (ff_hot) LSB rms | schematic comparator, estimate from .noise, comparator_noise bench, every corner |
-| comparator_offset (project) | sigma at most 2.5 mV | 2.41 mV | schematic comparator, comparator_trip bench, 30 fixed-seed samples at tt |
-| sampler_settling (project) | at most 6250 ns | 303 (tt), 698 (ss_cold), 218 (ff_hot) ns | schematic sampler on the extracted array, sampler bench, every corner |
+| setup and hold slack | at least 0 at slow and fast, 5% derate | setup 367.17 and hold 0.658 ns (slow), setup 372.74 and hold 0.217 ns (fast) | routed netlist, flow bench (ss_n40C_1v60 and ff_n40C_1v95 Liberty, one corner loaded at a time) |
+| unconstrained_endpoints (project) | none | 0 | routed netlist, flow bench, the larger count of the two corners |
+| logic_power (project) | at most 0.40 uW at tt | 1.0793 uW, missed | the flow's power report at tt, flow bench |
+| comparator_power (project) | at most 0.20 uW at tt | 0.150 uW (comparator 0.130, clock buffer 0.020) | schematic comparator on its own supply, power bench, tt |
+| power_budget (project) | at most 0.80 uW at tt | 1.430 uW, missed | power bench and the flow's report, tt |
+| trip_agreement (project) | at most 0.25 LSB | 0.050 (tt), 0.099 (ss_cold), 0.039 (ff_hot) LSB | model's trip point against the transistors' bracket, agreement bench, every corner |
+| bottom_plate_weights (project) | at most 0.125 LSB | 0.079 (tt), 0.074 (ss_cold), 0.087 (ff_hot) LSB | extracted array, dac bench, every corner |
+| comparator_noise (project) | at most 0.25 LSB rms | 0.211 (tt), 0.134 (ss_cold), 0.221 (ff_hot) LSB rms | schematic comparator, estimate from .noise, comparator_noise bench, every corner |
+| comparator_offset (project) | sigma at most 2.5 mV | 1.80 mV | schematic comparator, comparator_trip bench, 30 fixed-seed samples at tt |
+| sampler_settling (project) | at most 6250 ns | 303 (tt), 697 (ss_cold), 218 (ff_hot) ns | schematic sampler on the extracted array, sampler bench, every corner |
 | reset_settling (project) | at most 6250 ns | 270 (tt), 753 (ss_cold), 181 (ff_hot) ns | schematic reset switch on the extracted array, reset_switch bench, every corner |
-| driver_settling (project) | at most 625 ns | 84.5 (tt), 121.3 (ss_cold), 62.5 (ff_hot) ns | schematic driver on the extracted array, driver bench, every corner |
+| driver_settling (project) | at most 625 ns | 84.4 (tt), 121.1 (ss_cold), 62.4 (ff_hot) ns | schematic driver on the extracted array, driver bench, every corner |
+
+### Power and figure of merit
+
+The power at tt splits as in the table below (power bench and flow bench of the same run; each source of the power bench on its own supply pin, averaged over four conversions whose input steps from mid-scale to 80%, 20% and back).
+
+| Part | Power | Source |
+|---|---|---|
+| Comparator with its SR latch (vdd_comparator) | 0.130 uW | transistors |
+| Comparator's clock buffer (vdd_clock) | 0.020 uW | transistors |
+| Drivers' and switches' kit cells (vdd) | 0.020 uW | transistors |
+| DAC switching (vref) | 0.180 uW | transistors |
+| vcm | -0.00003 uW, counted as 0 | transistors; a source that sinks on average counts as zero |
+| Analog in all | 0.351 uW | |
+| Logic | 1.079 uW | the flow's power report at tt Liberty, activity from the routed netlist |
+| Total | 1.430 uW | limit 6 uW; budget of the power revision 0.80 uW, missed |
+
+With the model's SNDR at tt from the same run (58.58 dB median after trim, an ENOB of 9.44 bits), the Walden figure of merit P / (2^ENOB fs) is 1.430 uW / (2^9.44 x 50 kS/s) = 41 fJ a conversion step, against about 75 fJ before the power revision and the 22 fJ that the 0.80 uW budget would give.
+The analog parts alone come to 10 fJ a conversion step. The logic is the rest: after three attempts it draws 1.079 uW against its 0.40 uW line (doc/attempts/logic_power.rst).
 
 The limit of bottom_plate_weights is half of the 0.25 LSB that the code-error budget gives to capacitor mismatch and bridge error, the other half being left to the random mismatch of the units.
 The block rows start each block from its worst state and load it with the drawn array and the other blocks of the converter core.
-The comparator bench sets T as a floating node on the drawn array before each decision, and prints the offset of decisions 2 to 10 of a burst against the first after a long precharge. It is zero within the 2 uV search step at every corner.
+The comparator bench sets T as a floating node on the drawn array before each decision, and prints the offset of decisions 2 to 10 of a burst against the first after a long precharge. It is zero within the 2 uV search step at every corner (comparator bench at ss_cold in the sign-off run, and at tt and ff_hot in `signoff sim signoff/adc.toml comparator --corner C --samples 0`).
 The noise figure is an estimate, because ngspice has no periodic noise analysis. The deck takes the input network's kT/C at the precharge point and the pair's noise at a frozen integration point, weighted by the decision's averaging window.
 
 The code error compares each integer output code with the line through the two end conversions, each refined by its end-of-conversion residue.
 The comparator threshold is known only to lie between the closest trials decided either way, and an error in it moves every code error by the same amount, so the error is evaluated at both ends of that bracket and the larger worst error is printed.
 A residue more than 0.25 LSB outside the window around the threshold (or half the bracket, where that is wider) fails the bench as a wrong decision. The floor is the comparator's noise budget, within which a decision can go either way without being wrong.
 
-At ss_cold the conversion of 1.005 V, the input nearest 1.0 V, gave code 844, the same code as at tt, and no code error at ss_cold exceeded 0.501 LSB (adc bench, ss_cold, extracted array).
+At ss_cold the conversion of 1.005 V, the input nearest 1.0 V, gave code 844, the same code as at tt, and no code error at ss_cold exceeded 0.500 LSB (adc bench, ss_cold, extracted array).
 
 signoff/pending lists every row not met and every part of the specification not built yet, with its reason.
 
@@ -124,8 +148,8 @@ An earlier account of this bench said that at ss_cold two inputs converted one c
 The calibration bench draws every unit capacitor 200 times at 1% sigma with a fixed seed, and the comparator's trip point from a Gaussian of 2.5 mV sigma, the comparator_offset row's limit, about the corner's own.
 The identification row fits the static test-mode INL of each draw with 0.1 LSB rms of seeded noise added, and divides the rms error of the identified segment deviations by their rms spread, pooled over the draws (per draw, median 0.056 and 90th percentile 0.083 at tt).
 For trim_yield each draw goes through the whole tester procedure: a production record from a ramp of 32 samples a code with the comparator noise on, the fit, the two-ended assignment, the pins written, read back and confirmed by a normal-mode record. The row then judges the draw's static INL after reassignment with the noise off.
-Before reassignment only 60% of the draws peak within 1.0 LSB at tt (90th percentile 1.50 LSB), and after it 100% do (90th percentile 0.71 LSB). The confirming records, which carry the comparator noise, pass for 98.5% of the draws.
-A one-ended fill, printed beside the specified procedure and gating nothing, reaches a 90th percentile of 0.53 LSB.
+Before reassignment only 60% of the draws peak within 1.0 LSB at tt (90th percentile 1.50 LSB), and after it 99.5% do (90th percentile 0.72 LSB). The confirming records, which carry the comparator noise, pass for 99% of the draws.
+A one-ended fill, printed beside the specified procedure and gating nothing, reaches a 90th percentile of 0.54 LSB.
 doc/datasheet.rst, section 7, describes the procedure.
 
 The logic bench (benches/logic_bench.sv) runs rtl/sar_control.sv around the model with ideal capacitors in Verilator and makes 3313 checks: the frame (half a cycle of hold before the first decision, comp_clk never high while the sampler is on, exactly ten decisions, valid for one cycle in sixteen), the decoder against the specification's formula for all sixteen segment codes in both modes, remaps that are permutations (reversed, shuffled) and that are not (a repeated position, position 15, all pins zero), and the code at the middle of 22 known codes in each case, with a conversion at 0.95 of vref right after one that ended on comp = 0 and one at 705 LSB (findings E2 and E4).
@@ -144,7 +168,7 @@ The tests of the model's findings are listed in the table below.
 | R9 and D3, end codes hidden by offset | calibration bench: ramp from 13.3 mV below zero to 13.3 mV above full scale (the mean trip point and four times the 2.5 mV sigma limit, referred to the input), offsets drawn from a Gaussian of 2.5 mV sigma, refused_draws = 0 at every corner. tests/test_tester.py: four sigma plus the mean passes at both ends, and a draw beyond the over-range is refused |
 | R13, yield judged on a noisy record | calibration bench: the row judges static INL, and the confirming records' pass rate is printed as confirmed_pct |
 
-`make test_mode` runs the nine inputs of the adc bench on transistors in test mode (benches/adc_test_mode.sp). At tt it gave a code error of 0.517 LSB, with codes 50, 164, 277, 390, 504, 617, 731, 844 and 957 (schematic blocks, extracted array, run on the final design).
+`make test_mode` runs the nine inputs of the adc bench on transistors in test mode (benches/adc_test_mode.sp). At tt it gave a code error of 0.517 LSB, with codes 50, 164, 277, 390, 504, 617, 731, 844 and 957 (schematic blocks, extracted array, run on commit b81e4e0's design).
 
 ## 5 Simulation settings
 
@@ -153,7 +177,7 @@ Every simulation of both configurations uses gear integration, because trapezoid
 
 The whole-ADC bench runs at reltol = 1e-5 with trtol = 1, and the comparator benches do too.
 At looser tolerance the long time steps of the comparator's slow integration held its latch balanced for a whole clock phase, and at reltol = 1e-4 two ss_cold decisions 65 uV apart went against each other (doc/design_notes.rst, notes 14 and 16).
-One whole-ADC run (178 us of transient at a 10 ns step limit) took 285 to 296 s of ngspice analysis time on one thread over the eight adc runs of the CI run below (`rusage time` in each run's log).
+One whole-ADC run (178 us of transient at a 10 ns step limit) took 342 to 383 s of ngspice analysis time on one thread over the eight adc runs of the CI run of section 8 (`Total analysis time` in each run's log), against 285 to 296 s with the comparator before the power revision.
 
 ## 6 Corners and mismatch
 
@@ -205,15 +229,15 @@ The project needs the `signoff` tool, which judges every row of the specificatio
 The last line of a run gives the verdict.
 Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in signoff/pending.
-signoff/pending is empty: every row of both configurations is met, and every part of the specification is built.
-The whole run `signoff run signoff/adc.toml` on the final design ended SIGNOFF PASS in 21 min 8 s on this machine (8 cores), of which the faults took 495 s.
-`.ci/run` passed (exit 0) in a fresh clone of commit 54b7b05, with shared/ beside it and an empty HOME, in 1068 s on this machine: 174 tests passed, adc SIGNOFF PASS (815 s, of which the faults took 361 s) and dac_array SIGNOFF PASS (21 s), signoff/pending empty. Its figures equal the table below: power 2.700 uW, agreement 0.024 LSB at worst, linearity_typical 0.501 to 0.678 LSB, trim_yield 99 % at worst.
+signoff/pending is not empty. It lists logic_power (1.0793 uW against 0.40 uW, missed after three recorded attempts), power_budget (1.430 uW against 0.80 uW, which follows from it), and the configuration of the drawn comparator, which is not built yet.
+`.ci/run` passed (exit 0) in a fresh clone of commit b81e4e0, with shared/ beside it and an empty HOME, in 2489 s (41 min 29 s) on this machine (8 cores): 233 tests passed, adc SIGNOFF OPEN with only the two pending rows failed (2079 s, of which the faults took 1031 s and the rows 1047 s) and dac_array SIGNOFF PASS (31 s).
+The figures of section 3 come from that run.
 
 Four planted faults are checked by every run of signoff/adc.toml, with the figures in the table below from that run.
 
 | Fault | Slip | Row | Figure |
 |---|---|---|---|
-| comparator_long_tail | the comparator's tail drawn at l = 10 um instead of 1 um | comparator_resolution | 104.6 ns at ss_cold |
+| comparator_long_tail | the preamp's tail switch drawn at l = 10 um instead of 1 um | comparator_resolution | 126.8 ns at ss_cold |
 | sub3_unit_on_sub2 | one sub3 unit of the drawn array on the sub2 plate | bottom_plate_weights | 1.004 to 1.013 LSB |
-| bridge_one_unit | Cb drawn as one unit (l = 4 um) instead of l = 4.275 um, in the layout and the schematic, so the model's Cb from the extracted array moves the sub-DAC weight by about 0.9 LSB | trim_yield | 28 to 39% |
-| decoder_upper_bound | the segment decoder leaves out the one added to the bound above mid-scale in normal mode | logic_bench | 125 failures |
+| bridge_one_unit | Cb drawn as one unit (l = 4 um) instead of l = 4.275 um, in the layout and the schematic, so the model's Cb from the extracted array moves the sub-DAC weight by about 0.9 LSB | trim_yield | 29.5 to 43.5% |
+| decoder_upper_bound | the segment decoder leaves out the one added to the bound above mid-scale in normal mode | logic_bench | 110 failures |
