@@ -42,6 +42,8 @@ vin                       in         Analog input, 0 to 1.016 vref, from a sourc
 vref                      in         Reference, 1.2 V
 vcm                       in         Common mode, 0.9 V
 vdd, vss                  supply     1.7 to 1.9 V, ground
+vdd_comparator            supply     1.7 to 1.9 V, the comparator on its own pin, at vdd's level
+vdd_clock                 supply     1.7 to 1.9 V, the comparator's clock buffer on its own pin, at vdd's level
 clk                       in         Clock, 800 kHz, 16 cycles a conversion
 rst_n                     in         Asynchronous reset, active low
 test_mode                 in         High: plain thermometer decoding and identity map, for the INL record
