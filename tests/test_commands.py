@@ -79,6 +79,13 @@ def test_assign_writes_the_pins_of_the_planted_part(tmp_path):
     assert printed["pins"] == "11 0 4 11 1 5 5 10 1 14 8 5 8 1 4"
 
 
+def assert_refused(run, message, folder):
+    """A refusal exits with 2, gives its reason and leaves the folder empty."""
+    assert run.returncode == 2
+    assert message in run.stderr
+    assert list(folder.iterdir()) == []
+
+
 BAD_RECORDS = {
     "truncated":       "truncated",
     "truncated_last":  "truncated, the last line has no end",
@@ -99,11 +106,9 @@ BAD_RECORDS = {
 @pytest.mark.parametrize("case", BAD_RECORDS)
 def test_assign_refuses_a_bad_record_and_writes_nothing(tmp_path, case):
     run = assign(CASES / f"inl_{case}.csv", tmp_path / "pins.csv")
-    assert run.returncode == 2
-    assert BAD_RECORDS[case] in run.stderr
+    assert_refused(run, BAD_RECORDS[case], tmp_path)
     assert "no pin file written" in run.stderr
     assert run.stdout == ""
-    assert list(tmp_path.iterdir()) == []
 
 
 BAD_PARAMETERS = {
@@ -120,9 +125,7 @@ BAD_PARAMETERS = {
 @pytest.mark.parametrize("case", BAD_PARAMETERS)
 def test_assign_refuses_a_bad_parameter_file_and_writes_nothing(tmp_path, case):
     run = assign(CASES / "inl_good.csv", tmp_path / "pins.csv", parameters=CASES / case)
-    assert run.returncode == 2
-    assert BAD_PARAMETERS[case] in run.stderr
-    assert list(tmp_path.iterdir()) == []
+    assert_refused(run, BAD_PARAMETERS[case], tmp_path)
 
 
 def test_a_refused_record_leaves_an_earlier_pin_file_as_it_was(tmp_path):
