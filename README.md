@@ -173,7 +173,7 @@ The tests of the model's findings are listed in the table below.
 ## 5 Simulation settings
 
 Every simulation of both configurations uses gear integration, because trapezoidal integration rang point to point on the floating top plate (0.45 mV pk-pk in the hold cycle) and on vcm behind its 100 Ohm.
-`make integration` runs the adc bench at tt with each method side by side. On the final design one run took 301.0 s of ngspice analysis time with gear and 235.8 s with trap, a ratio of 1.28, and the code error was 0.469 and 0.469 LSB. On the first cut, at the default tolerance, the two took 88.1 s and 83.1 s (ratio 1.06).
+`make integration` runs the adc bench at tt with each method side by side. On the design of commit b81e4e0 one run took 341.8 s of ngspice analysis time with gear and 268.5 s with trap, a ratio of 1.27, and the code error was 0.469 and 0.470 LSB (301.0 s and 235.8 s before the power revision). On the first cut, at the default tolerance, the two took 88.1 s and 83.1 s (ratio 1.06).
 
 The whole-ADC bench runs at reltol = 1e-5 with trtol = 1, and the comparator benches do too.
 At looser tolerance the long time steps of the comparator's slow integration held its latch balanced for a whole clock phase, and at reltol = 1e-4 two ss_cold decisions 65 uV apart went against each other (doc/design_notes.rst, notes 14 and 16).
