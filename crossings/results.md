@@ -20,42 +20,42 @@ The results are given in the table below.
 
 | Bench | Corner | Row | Verdict | Figure and limit | Other figures |
 |---|---|---|---|---|---|
-| sampler | ss_cold_low | sampler_settling | met on the schematic | 600.16 ns (at most 6250) | end_error_lsb = 0.0016223 |
-| sampler | ss_hot_low | sampler_settling | met on the schematic | 442.036 ns (at most 6250) | end_error_lsb = 0.0017137 |
-| sampler | ff_hot_low | sampler_settling | met on the schematic | 299.237 ns (at most 6250) | end_error_lsb = 0.0017067 |
-| sampler | ff_cold_high | sampler_settling | met on the schematic | 250.639 ns (at most 6250) | end_error_lsb = 0.0015439 |
-| sampler | ss_cold_rc_low | sampler_settling | met on the schematic | 511.831 ns (at most 6250) | end_error_lsb = 0.001621 |
-| sampler | ff_hot_rc_high | sampler_settling | met on the schematic | 300.946 ns (at most 6250) | end_error_lsb = 0.0017067 |
-| reset_switch | ss_cold_low | reset_settling | met on the schematic | 647.098 ns (at most 6250) | top_settle_ns = 647.1, bridge_settle_ns = 195.74 |
-| reset_switch | ss_hot_low | reset_settling | met on the schematic | 443.416 ns (at most 6250) | top_settle_ns = 443.42, bridge_settle_ns = 193.74 |
-| reset_switch | ff_hot_low | reset_settling | met on the schematic | 269.975 ns (at most 6250) | top_settle_ns = 269.98, bridge_settle_ns = 109.68 |
-| reset_switch | ff_cold_high | reset_settling | met on the schematic | 202.118 ns (at most 6250) | top_settle_ns = 202.12, bridge_settle_ns = 60.052 |
-| reset_switch | ss_cold_rc_low | reset_settling | met on the schematic | 551.128 ns (at most 6250) | top_settle_ns = 551.13, bridge_settle_ns = 167.29 |
-| reset_switch | ff_hot_rc_high | reset_settling | met on the schematic | 251.426 ns (at most 6250) | top_settle_ns = 251.43, bridge_settle_ns = 94.571 |
-| driver | ss_cold_low | driver_settling | met on the schematic | 95.618 ns (at most 625) | top_min_v = -0.092788, top_max_v = 1.4509 |
-| driver | ss_hot_low | driver_settling | met on the schematic | 86.27 ns (at most 625) | top_min_v = 0.031141, top_max_v = 1.4536 |
-| driver | ff_hot_low | driver_settling | met on the schematic | 82.573 ns (at most 625) | top_min_v = 0.027412, top_max_v = 1.4555 |
-| driver | ff_cold_high | driver_settling | met on the schematic | 84.984 ns (at most 625) | top_min_v = -0.091467, top_max_v = 1.4535 |
-| driver | ss_cold_rc_low | driver_settling | met on the schematic | 75.215 ns (at most 625) | top_min_v = -0.076398, top_max_v = 1.4455 |
-| driver | ff_hot_rc_high | driver_settling | met on the schematic | 106.295 ns (at most 625) | top_min_v = -0.0051855, top_max_v = 1.4602 |
-| comparator | ss_cold_low | comparator_resolution | met on the schematic | 15.756 ns (at most 50) | trip_mv = 0.78027, burst_offset_lsb = 0 |
-| comparator | ss_hot_low | comparator_resolution | met on the schematic | 17.97 ns (at most 50) | trip_mv = 0.49707, burst_offset_lsb = 0 |
-| comparator | ff_hot_low | comparator_resolution | met on the schematic | 11.89 ns (at most 50) | trip_mv = 0.03418, burst_offset_lsb = 0 |
-| comparator | ff_cold_high | comparator_resolution | met on the schematic | 9.462 ns (at most 50) | trip_mv = 0.66309, burst_offset_lsb = 0 |
-| comparator | ss_cold_rc_low | comparator_resolution | met on the schematic | 14.536 ns (at most 50) | trip_mv = 1.0264, burst_offset_lsb = 0 |
-| comparator | ff_hot_rc_high | comparator_resolution | met on the schematic | 12.39 ns (at most 50) | trip_mv = 0.25684, burst_offset_lsb = 0 |
-| dac | ss_cold_low | sub_dac_weight | met on the schematic | 15.9662 LSB (at least 15.7, at most 16.3) | none |
-| dac | ss_cold_low | bottom_plate_weights | met on the schematic | 0.0846208 LSB (at most 0.125) | none |
-| dac | ss_hot_low | sub_dac_weight | met on the schematic | 15.9668 LSB (at least 15.7, at most 16.3) | none |
-| dac | ss_hot_low | bottom_plate_weights | met on the schematic | 0.07762 LSB (at most 0.125) | none |
-| dac | ff_hot_low | sub_dac_weight | met on the schematic | 15.9695 LSB (at least 15.7, at most 16.3) | none |
-| dac | ff_hot_low | bottom_plate_weights | met on the schematic | 0.0733282 LSB (at most 0.125) | none |
-| dac | ff_cold_high | sub_dac_weight | met on the schematic | 15.9691 LSB (at least 15.7, at most 16.3) | none |
-| dac | ff_cold_high | bottom_plate_weights | met on the schematic | 0.0813173 LSB (at most 0.125) | none |
-| dac | ss_cold_rc_low | sub_dac_weight | met on the schematic | 15.9489 LSB (at least 15.7, at most 16.3) | none |
-| dac | ss_cold_rc_low | bottom_plate_weights | met on the schematic | 0.0971096 LSB (at most 0.125) | none |
-| dac | ff_hot_rc_high | sub_dac_weight | met on the schematic | 15.9793 LSB (at least 15.7, at most 16.3) | none |
-| dac | ff_hot_rc_high | bottom_plate_weights | met on the schematic | 0.0657765 LSB (at most 0.125) | none |
+| sampler | ss_cold_low | sampler_settling | met on the schematic | 600.055 ns (at most 6250) | end_error_lsb = 0.0016223 |
+| sampler | ss_hot_low | sampler_settling | met on the schematic | 441.964 ns (at most 6250) | end_error_lsb = 0.0017137 |
+| sampler | ff_hot_low | sampler_settling | met on the schematic | 299.204 ns (at most 6250) | end_error_lsb = 0.0017067 |
+| sampler | ff_cold_high | sampler_settling | met on the schematic | 250.629 ns (at most 6250) | end_error_lsb = 0.0015439 |
+| sampler | ss_cold_rc_low | sampler_settling | met on the schematic | 511.721 ns (at most 6250) | end_error_lsb = 0.001621 |
+| sampler | ff_hot_rc_high | sampler_settling | met on the schematic | 300.928 ns (at most 6250) | end_error_lsb = 0.0017067 |
+| reset_switch | ss_cold_low | reset_settling | met on the schematic | 646.922 ns (at most 6250) | top_settle_ns = 646.92, bridge_settle_ns = 195.73 |
+| reset_switch | ss_hot_low | reset_settling | met on the schematic | 443.316 ns (at most 6250) | top_settle_ns = 443.32, bridge_settle_ns = 193.72 |
+| reset_switch | ff_hot_low | reset_settling | met on the schematic | 269.917 ns (at most 6250) | top_settle_ns = 269.92, bridge_settle_ns = 109.68 |
+| reset_switch | ff_cold_high | reset_settling | met on the schematic | 202.093 ns (at most 6250) | top_settle_ns = 202.09, bridge_settle_ns = 60.053 |
+| reset_switch | ss_cold_rc_low | reset_settling | met on the schematic | 550.958 ns (at most 6250) | top_settle_ns = 550.96, bridge_settle_ns = 167.28 |
+| reset_switch | ff_hot_rc_high | reset_settling | met on the schematic | 251.379 ns (at most 6250) | top_settle_ns = 251.38, bridge_settle_ns = 94.572 |
+| driver | ss_cold_low | driver_settling | met on the schematic | 95.413 ns (at most 625) | top_min_v = -0.092788, top_max_v = 1.4511 |
+| driver | ss_hot_low | driver_settling | met on the schematic | 86.11 ns (at most 625) | top_min_v = 0.03114, top_max_v = 1.4538 |
+| driver | ff_hot_low | driver_settling | met on the schematic | 82.346 ns (at most 625) | top_min_v = 0.027412, top_max_v = 1.4557 |
+| driver | ff_cold_high | driver_settling | met on the schematic | 84.861 ns (at most 625) | top_min_v = -0.091467, top_max_v = 1.4537 |
+| driver | ss_cold_rc_low | driver_settling | met on the schematic | 75.229 ns (at most 625) | top_min_v = -0.0764, top_max_v = 1.4457 |
+| driver | ff_hot_rc_high | driver_settling | met on the schematic | 106.092 ns (at most 625) | top_min_v = -0.0051857, top_max_v = 1.4604 |
+| comparator | ss_cold_low | comparator_resolution | met on the schematic | 32.09 ns (at most 50) | trip_mv = 1.124, burst_offset_lsb = 0.0020549 |
+| comparator | ss_hot_low | comparator_resolution | met on the schematic | 16.861 ns (at most 50) | trip_mv = 0.53027, burst_offset_lsb = 0.0020547 |
+| comparator | ff_hot_low | comparator_resolution | met on the schematic | 9.04 ns (at most 50) | trip_mv = 0.10645, burst_offset_lsb = 0.0020543 |
+| comparator | ff_cold_high | comparator_resolution | met on the schematic | 12.84 ns (at most 50) | trip_mv = 0.82324, burst_offset_lsb = 0.0020545 |
+| comparator | ss_cold_rc_low | comparator_resolution | met on the schematic | 36.02 ns (at most 50) | trip_mv = 1.7002, burst_offset_lsb = 0.0020737 |
+| comparator | ff_hot_rc_high | comparator_resolution | met on the schematic | 8.553 ns (at most 50) | trip_mv = 0.37988, burst_offset_lsb = 0 |
+| dac | ss_cold_low | sub_dac_weight | met on the schematic | 15.966 LSB (at least 15.7, at most 16.3) | none |
+| dac | ss_cold_low | bottom_plate_weights | met on the schematic | 0.0852072 LSB (at most 0.125) | none |
+| dac | ss_hot_low | sub_dac_weight | met on the schematic | 15.9665 LSB (at least 15.7, at most 16.3) | none |
+| dac | ss_hot_low | bottom_plate_weights | met on the schematic | 0.0785956 LSB (at most 0.125) | none |
+| dac | ff_hot_low | sub_dac_weight | met on the schematic | 15.9693 LSB (at least 15.7, at most 16.3) | none |
+| dac | ff_hot_low | bottom_plate_weights | met on the schematic | 0.0744476 LSB (at most 0.125) | none |
+| dac | ff_cold_high | sub_dac_weight | met on the schematic | 15.969 LSB (at least 15.7, at most 16.3) | none |
+| dac | ff_cold_high | bottom_plate_weights | met on the schematic | 0.0821255 LSB (at most 0.125) | none |
+| dac | ss_cold_rc_low | sub_dac_weight | met on the schematic | 15.9487 LSB (at least 15.7, at most 16.3) | none |
+| dac | ss_cold_rc_low | bottom_plate_weights | met on the schematic | 0.0978897 LSB (at most 0.125) | none |
+| dac | ff_hot_rc_high | sub_dac_weight | met on the schematic | 15.979 LSB (at least 15.7, at most 16.3) | none |
+| dac | ff_hot_rc_high | bottom_plate_weights | met on the schematic | 0.066737 LSB (at most 0.125) | none |
 
 ## Failures
 
