@@ -6,9 +6,8 @@ import argparse
 import sys
 import tempfile
 
-from durable_segments.tester import (assign_two_ended, identification_record, identify,
-                                     pins_of, positions_of, read_parameters, sensitivity,
-                                     write_pins)
+from durable_segments.tester import (assign_from_record, identification_record, pins_of,
+                                     positions_of, read_parameters, remap_word, sensitivity)
 
 REFUSED = 2
 
@@ -34,24 +33,21 @@ exit status:
 def run(parameter_file, record_file, pin_file):
     """Figures of the fit and assignment; the pin file is written last."""
     parameters = read_parameters(parameter_file)
-    measured = identification_record(record_file)
+    identification_record(record_file)     # refused before the model runs
     with tempfile.TemporaryDirectory(prefix="durable_segments_assign_") as folder:
         matrix = sensitivity(parameters, folder)
 
-    identification = identify(matrix, measured.inl)
-    order = assign_two_ended(identification.deviations)
-    positions = positions_of(order)
-    word = write_pins(pin_file, positions,
-                      {"record": record_file, "parameters": parameter_file,
-                       "residual_ratio": f"{identification.residual_ratio:.4f}"})
+    identification, order = assign_from_record(
+        matrix, record_file, pin_file, notes={"record": record_file, "parameters": parameter_file})
+    pins = pins_of(positions_of(order))
 
     deviations = identification.deviations * 100
     lines = [f"rank = {matrix.rank}",
              f"residual_ratio = {identification.residual_ratio:.4f}",
              "deviations_pct = " + " ".join(f"{value:+.3f}" for value in deviations),
              "order = " + " ".join(str(segment) for segment in order),
-             "pins = " + " ".join(str(pin) for pin in pins_of(positions)),
-             f"remap = {word:015x}",
+             "pins = " + " ".join(str(pin) for pin in pins),
+             f"remap = {remap_word(pins):015x}",
              f"pin_file = {pin_file}"]
     return "".join(line + "\n" for line in lines)
 

@@ -462,13 +462,15 @@ def identification_record(path):
     return record
 
 
-def assign_from_record(sensitivity, record_path, pin_path, assign=assign_two_ended):
-    """Fit a test-mode record and write the pins of the new assignment. A
+def assign_from_record(sensitivity, record_path, pin_path, assign=assign_two_ended, notes=None):
+    """Fit a test-mode record and write the pins of the new assignment, with
+    the notes and the fit's residual ratio in the pin file's header. A
     record that is refused leaves the pin file unwritten."""
     measured = identification_record(record_path)
     identification = identify(sensitivity, measured.inl)
     order = assign(identification.deviations)
-    write_pins(pin_path, positions_of(order))
+    write_pins(pin_path, positions_of(order),
+               {**(notes or {}), "residual_ratio": f"{identification.residual_ratio:.4f}"})
     return identification, order
 
 

@@ -15,9 +15,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from durable_segments import block_parameters                                # noqa: E402
 from durable_segments.inl import write_record                                # noqa: E402
 from durable_segments.model import Model, Setting                            # noqa: E402
-from durable_segments.tester import (assign_two_ended, identification_record,  # noqa: E402
-                                     identify, pins_of, positions_of, raised, read_back,
-                                     read_parameters, sensitivity, static_record, write_pins)
+from durable_segments.tester import (assign_from_record, pins_of, positions_of,  # noqa: E402
+                                     raised, read_back, read_parameters, sensitivity,
+                                     static_record)
 from inl_cases import PLANTED, edit                                          # noqa: E402
 
 CASES     = ROOT / "tests" / "cases"
@@ -48,10 +48,10 @@ def trimmed(name, plates, matrix, test_record=None):
     if test_record is None:
         test_record = CASES / f"inl_{name}_test.csv"
         write_record(test_record, record(model, Setting(test_mode=True), plates))
-    measured = identification_record(test_record)
-    positions = positions_of(assign_two_ended(identify(matrix, measured.inl).deviations))
-    write_pins(CASES / f"pins_{name}.csv", positions,
-               {"generator": GENERATOR, "record": test_record.relative_to(ROOT)})
+    _, order = assign_from_record(matrix, test_record, CASES / f"pins_{name}.csv",
+                                  notes={"generator": GENERATOR,
+                                         "record": test_record.relative_to(ROOT)})
+    positions = positions_of(order)
     confirming = record(model, Setting(remap=read_back(model, positions)), plates)
     write_record(CASES / f"inl_{name}_confirming.csv", confirming)
     return positions
