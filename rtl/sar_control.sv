@@ -85,7 +85,8 @@ module sar_control (
   logic phase_clock;
   logic reset_clock;
 
-  reset_clock_gate reset_gate (.clk, .enable(~convert), .gated(reset_clock));
+  // The enable is inverted outside the gate, so that clk reaches one NAND.
+  high_phase_gate reset_gate (.clk, .enable(~convert), .gated(reset_clock));
 
   always_ff @(posedge reset_clock or negedge rst_n)
     if (!rst_n) reset <= 1'b1;
@@ -109,7 +110,7 @@ module sar_control (
   assign track_b  = ~track;
   assign reset_b  = ~reset;
 
-  comparator_clock_gate comp_gate (.clk, .convert, .comp_clk);
+  high_phase_gate comp_gate (.clk, .enable(convert), .gated(comp_clk));
 
   // valid rises with reset at cycle 11 and falls when count[0] rises at cycle
   // 12. Of the other cycles with reset high, only cycle 15 has count[1:0] at
@@ -295,31 +296,14 @@ module group_gate (
 endmodule
 
 // ----------------------------------------------------------------------------
-// Comparator clock gate
-// ----------------------------------------------------------------------------
-// Passes the high half of each cycle while convert is high. convert changes
-// at falling edges, while clk holds the output low.
-
-(* keep_hierarchy *)
-module comparator_clock_gate (
-  input  logic clk,
-  input  logic convert,
-  output logic comp_clk
-);
-
-  assign comp_clk = clk & convert;
-
-endmodule
-
-// ----------------------------------------------------------------------------
-// Reset clock gate
+// High-phase clock gate
 // ----------------------------------------------------------------------------
 // Passes the high half of each cycle while enable is high. enable changes at
-// falling edges, while clk holds the output low. The enable is inverted
-// outside, so that clk reaches one NAND gate.
+// falling edges, while clk holds the output low. The comp_clk gate and the
+// reset register's gate are both of this kind.
 
 (* keep_hierarchy *)
-module reset_clock_gate (
+module high_phase_gate (
   input  logic clk,
   input  logic enable,
   output logic gated
