@@ -91,9 +91,9 @@ Every row of the specification is met. Two rows of the project's own are missed 
 | route_violations | none | 0 | stock OpenROAD flow, flow bench |
 | setup and hold slack | at least 0 at slow and fast, 5% derate | setup 367.17 and hold 0.658 ns (slow), setup 372.74 and hold 0.217 ns (fast) | routed netlist, flow bench (ss_n40C_1v60 and ff_n40C_1v95 Liberty, one corner loaded at a time) |
 | unconstrained_endpoints (project) | none | 0 | routed netlist, flow bench, the larger count of the two corners |
-| logic_power (project) | at most 0.40 uW at tt | 1.0793 uW, missed | the flow's power report at tt, flow bench |
+| logic_power (project) | at most 0.40 uW at tt | 1.0793 uW, missed | routed netlist, the flow's power report at tt Liberty with activity from a gate-level run, flow bench |
 | comparator_power (project) | at most 0.20 uW at tt | 0.150 uW (comparator 0.130, clock buffer 0.020) | schematic comparator on its own supply, power bench, tt |
-| power_budget (project) | at most 0.80 uW at tt | 1.430 uW, missed | power bench and the flow's report, tt |
+| power_budget (project) | at most 0.80 uW at tt | 1.430 uW, missed | analog: extracted array and schematic blocks, power bench, tt. Logic: routed netlist, the flow's power report at tt |
 | trip_agreement (project) | at most 0.25 LSB | 0.050 (tt), 0.099 (ss_cold), 0.039 (ff_hot) LSB | model's trip point against the transistors' bracket, agreement bench, every corner |
 | bottom_plate_weights (project) | at most 0.125 LSB | 0.079 (tt), 0.074 (ss_cold), 0.087 (ff_hot) LSB | extracted array, dac bench, every corner |
 | comparator_noise (project) | at most 0.25 LSB rms | 0.211 (tt), 0.134 (ss_cold), 0.221 (ff_hot) LSB rms | schematic comparator, estimate from .noise, comparator_noise bench, every corner |
