@@ -69,7 +69,7 @@ The first extraction, with Ct set for an estimated Cpb of 1.5 fF, gave a sub-DAC
 
 ## 3 Results
 
-Each figure below was printed by the whole sign-off run `signoff run signoff/adc.toml` inside the CI run of section 8 (commit b81e4e0, decks, logs and tables in build/signoff/adc/spec/), except those of the sub-DAC weight on the array alone, which come from `signoff run signoff/dac_array.toml` in the same CI run.
+Each figure below was printed by the whole sign-off run `signoff run signoff/adc.toml` inside the CI run of section 8 (commit c414476, decks, logs and tables in build/signoff/adc/spec/), except those of the sub-DAC weight on the array alone, which come from `signoff run signoff/dac_array.toml` in the same CI run.
 Every transistor figure comes from the schematic blocks with the extracted DAC array, and every model figure from the real-number model with its parameters from block simulations at the same corner.
 The table gives each row of the specification and each row of the project's own with its figure.
 Every row of the specification is met. Two rows of the project's own are missed and stand in signoff/pending: logic_power, after three recorded attempts (doc/attempts/logic_power.rst), and power_budget, which follows from it.
@@ -177,7 +177,7 @@ Every simulation of both configurations uses gear integration, because trapezoid
 
 The whole-ADC bench runs at reltol = 1e-5 with trtol = 1, and the comparator benches do too.
 At looser tolerance the long time steps of the comparator's slow integration held its latch balanced for a whole clock phase, and at reltol = 1e-4 two ss_cold decisions 65 uV apart went against each other (doc/design_notes.rst, notes 14 and 16).
-One whole-ADC run (178 us of transient at a 10 ns step limit) took 342 to 383 s of ngspice analysis time on one thread over the eight adc runs of the CI run of section 8 (`Total analysis time` in each run's log), against 285 to 296 s with the comparator before the power revision.
+One whole-ADC run (178 us of transient at a 10 ns step limit) took 337 to 390 s of ngspice analysis time on one thread over the eight adc runs of the CI run of section 8 (`Total analysis time` in each run's log), against 285 to 296 s with the comparator before the power revision.
 
 ## 6 Corners and mismatch
 
@@ -230,7 +230,8 @@ The last line of a run gives the verdict.
 Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 signoff/pending is not empty. It lists logic_power (1.0793 uW against 0.40 uW, missed after three recorded attempts), power_budget (1.430 uW against 0.80 uW, which follows from it), and the configuration of the drawn comparator, which is not built yet.
-`.ci/run` passed (exit 0) in a fresh clone of commit b81e4e0, with shared/ beside it and an empty HOME, in 2489 s (41 min 29 s) on this machine (8 cores): 233 tests passed, adc SIGNOFF OPEN with only the two pending rows failed (2079 s, of which the faults took 1031 s and the rows 1047 s) and dac_array SIGNOFF PASS (31 s).
+`.ci/run` passed (exit 0) in a fresh clone of commit c414476, with a copy of shared/ beside it and an empty HOME, in 2485 s (41 min 25 s) on this machine (8 cores): 233 tests passed, adc SIGNOFF OPEN with only the two pending rows failed (2095 s, of which the rows took 1088 s and the faults 1006 s) and dac_array SIGNOFF PASS (35 s). Every figure of signoff/adc.toml equals that of the CI run of commit b81e4e0 before it (2489 s), which had the same circuits and a logic netlist with the same figures.
+This misses the specification's aim of 30 minutes for CI by about 11 minutes. The eight whole-ADC transients take 337 to 390 s each on one thread, about a quarter longer than with the comparator before the power revision, and the four planted faults run their benches again (1006 s).
 The figures of section 3 come from that run.
 
 Four planted faults are checked by every run of signoff/adc.toml, with the figures in the table below from that run.
