@@ -67,7 +67,8 @@ $(BUILD)/logic_bench/logic_bench: benches/logic_bench.sv $(MODEL_SOURCES)
 # ----------------------------------------------------------------------------
 # drawn DAC array
 # ----------------------------------------------------------------------------
-# doc/layout.png is committed; remake it with `make layout_png` after a change.
+# doc/layout.png and doc/comparator_layout.png are committed; remake them
+# with `make layout_png` after a change.
 
 GDS := $(BUILD)/gds/dac_array.gds
 
@@ -78,8 +79,28 @@ layout: $(GDS)
 $(GDS): layout/dac_array.py $(PACKAGES)
 	$(PYTHON) layout/dac_array.py $@
 
-layout_png: $(GDS)
+layout_png: $(GDS) $(BUILD)/gds/comparator.gds
 	klayout -zz -r layout/plot_layout.py -rd gds=$(GDS) -rd png=doc/layout.png
+	klayout -zz -r layout/plot_layout.py -rd gds=$(BUILD)/gds/comparator.gds \
+	    -rd layers=transistor -rd png=doc/comparator_layout.png
+
+# ----------------------------------------------------------------------------
+# drawn transistor blocks
+# ----------------------------------------------------------------------------
+# One Magic script for each block places the kit's generated devices, wires
+# them, runs Magic's full DRC and writes the GDS. A script with DRC errors
+# exits non-zero.
+
+MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+BLOCK_GDS  := $(patsubst layout/%.tcl,$(BUILD)/gds/%.gds,$(wildcard layout/*.tcl))
+
+all: $(BLOCK_GDS)
+
+layout: $(BLOCK_GDS)
+
+$(BUILD)/gds/%.gds: layout/%.tcl
+	mkdir -p $(BUILD)/gds
+	$(MAGIC) $< > $(BUILD)/gds/$*.log 2>&1 || { tail -n 20 $(BUILD)/gds/$*.log; exit 1; }
 
 # ----------------------------------------------------------------------------
 # sizing tables (committed; regenerate only when the kit changes)
@@ -154,7 +175,16 @@ plots: all
 test_mode: all
 	signoff sim test_mode/test_mode.toml adc_test_mode --corner tt --samples 0
 
+# ----------------------------------------------------------------------------
+# output spectrum on transistors (outside CI, result in the README)
+# ----------------------------------------------------------------------------
+# 128 conversions of a held sine in eight ngspice runs side by side, with the
+# comparator noise added as a seeded source (about 15 minutes on 8 cores).
+
+spectrum: all
+	signoff sim spectrum/spectrum.toml spectrum --corner tt --samples 0
+
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all model logic_bench layout layout_png tables delays flow test signoff adc integration crossings test_mode plots clean
+.PHONY: all model logic_bench layout layout_png tables delays flow test signoff adc integration crossings test_mode spectrum plots clean

@@ -255,9 +255,12 @@ noise v(xdut.di_p, xdut.di_n) vcm_src dec 50 10 10G 1
 setplot previous
 let integration = $integration_value
 let weight = (sin(pi*frequency*integration)/(pi*frequency*integration))^2
-let pair_p = onoise.m.xdut.xin_p.msky130_fd_pr__nfet_01v8
-let pair_n = onoise.m.xdut.xin_n.msky130_fd_pr__nfet_01v8
-let pair = integ((pair_p^2 + pair_n^2)/{$gain_plot}.gain^2*weight)
+* Extraction numbers the pair's fingers X0, X1 and so on, so the noise bench
+* writes these two sums afresh from the simulated netlist, over every device
+* whose gate is gate_p or gate_n. The lines below name the schematic's pair.
+let pair_p = onoise.m.xdut.xin_p.msky130_fd_pr__nfet_01v8^2
+let pair_n = onoise.m.xdut.xin_n.msky130_fd_pr__nfet_01v8^2
+let pair = integ((pair_p + pair_n)/{$gain_plot}.gain^2*weight)
 let pair_variance = pair[length(pair) - 1]
 
 * figures

@@ -61,8 +61,10 @@ xstop_n stop    reset_b bias    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
 * Emptied while clk is low. The drop on di that it allows lies beyond the
 * latch's threshold at ss_cold, where that threshold is highest, so the
 * latch ends a normal decision, and the capacitor bounds the charge of one
-* that the latch is slow to take.
-xctail  bias    vss          sky130_fd_pr__cap_mim_m3_1      w=15  l=15
+* that the latch is slow to take. Drawn, the di and tail nodes each carry
+* about 13 to 15 fF of wiring, which slowed the decision at ss_cold past
+* 50 ns with 15 um x 15 um here, so the capacitor takes 17 um x 17 um.
+xctail  bias    vss          sky130_fd_pr__cap_mim_m3_1      w=17  l=17
 xrst_b  bias    clk_b   vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
 +       ad=0.1218  as=0.1218  pd=1.42  ps=1.42
 
@@ -171,14 +173,5 @@ xrn_a   outn    reset_b sr_n  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
 +       ad=0.1218  as=0.1218  pd=1.42  ps=1.42
 xrn_b   sr_n    outp    vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
 +       ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-
-* ----------------------------------------------------------------------------
-* wire loads, estimated
-* ----------------------------------------------------------------------------
-cw_tail    tail     vss  1f
-cw_di_p    di_p     vss  1f
-cw_di_n    di_n     vss  1f
-cw_latch_p latch_p  vss  2f
-cw_latch_n latch_n  vss  2f
 
 .ends comparator

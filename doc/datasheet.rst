@@ -75,22 +75,22 @@ Sample rate                 50 kS/s
 4. Electrical characteristics
 -----------------------------
 
-Every figure in the tables below was printed by the whole sign-off run ``signoff run signoff/adc.toml`` inside the CI run of commit c414476 (README, section 8), which CI repeats on every commit.
+Every figure in the tables below was printed by the sign-off run of the rows, ``signoff run signoff/adc.toml --only spec``, on the design that drew the comparator, sampler, driver and reset switch (README, section 3), which CI repeats on every commit.
 The worst figure over the corners is given, with its corner, and the margin is its distance from the limit.
-Transistor figures come from the schematic blocks with the extracted DAC array, and model figures from the real-number model with its parameters from block simulations at the same corner.
+Transistor figures come from the five extracted blocks, and model figures from the real-number model with its parameters from block simulations at the same corner.
 
 =========================  ======================  ====================  =============  ==========================================
 Row                        Limit                   Worst figure          Margin         Source
 =========================  ======================  ====================  =============  ==========================================
-Power                      at most 6 uW            1.430 uW (tt)         4.570 uW       transistors (analog) and the flow's report
-Code error, typical        at most 1.0 LSB         0.693 LSB (tt)        0.307 LSB      transistors, five mismatch samples
-Code error, corners        at most 2.5 LSB         0.537 LSB (ff_hot)    1.963 LSB      transistors, every corner
-Comparator decision        at most 50 ns           29.74 ns (ss_cold)    20.26 ns       schematic comparator with wire loads
-Sub-DAC weight             15.7 to 16.3 LSB        15.952 LSB (ff_hot)   0.252 LSB      extracted array, every corner
+Power                      at most 6 uW            1.632 uW (tt)         4.368 uW       transistors (analog) and the flow's report
+Code error, typical        at most 1.0 LSB         0.691 LSB (tt)        0.309 LSB      transistors, five mismatch samples
+Code error, corners        at most 2.5 LSB         0.592 LSB (tt)        1.908 LSB      transistors, not measured at ss_cold
+Comparator decision        at most 50 ns           38.70 ns (ss_cold)    11.30 ns       extracted comparator
+Sub-DAC weight             15.7 to 16.3 LSB        15.951 LSB (ff_hot)   0.251 LSB      extracted blocks, every corner
 Identification             at most 0.25            0.0554 (ss_cold)      0.1946         model, 200 draws at every corner
-Trim yield                 at least 90%            99.0% (ff_hot)        9.0%           model, 200 draws at every corner
-Agreement                  at most 0.5 LSB         0.100 LSB (ss_cold)   0.400 LSB      model against transistors, every corner
-SNDR (stretch)             at least 57 dB          58.47 dB (ff_hot)     1.47 dB        model, comparator noise an estimate
+Trim yield                 at least 90%            99.0% (tt)            9.0%           model, 200 draws at every corner
+Agreement                  at most 0.5 LSB         0.216 LSB (tt)        0.284 LSB      model against transistors, not measured at ss_cold
+SNDR (stretch)             at least 57 dB          58.91 dB (ff_hot)     1.91 dB        model, comparator noise an estimate
 Logic bench                no failure              0 of 3313 checks                     RTL around the model
 Reset test                 no unknown output       0                                    RTL in Icarus
 Route violations           none                    0                                    stock OpenROAD flow
@@ -100,22 +100,22 @@ Setup slack, fast          at least 0              372.74 ns             372.74 
 Hold slack, fast           at least 0              0.217 ns              0.217 ns       routed, 5% derate
 =========================  ======================  ====================  =============  ==========================================
 
-The project's own rows, in the table below, hold the budgets that the specification's rows and the power revision depend on. Logic power and the power budget are missed and stand in signoff/pending.
+The project's own rows, in the table below, hold the budgets that the specification's rows and the power revision depend on. Logic power, comparator power and the power budget are missed, trip agreement is not measured at ss_cold, and all stand in signoff/pending.
 
 =========================  ======================  ====================  =============  ==========================================
 Row                        Limit                   Worst figure          Margin         Source
 =========================  ======================  ====================  =============  ==========================================
-Bottom-plate weights       at most 0.125 LSB       0.087 LSB (ff_hot)    0.038 LSB      extracted array, 21 weights
-Comparator noise           at most 0.25 LSB rms    0.221 LSB (ff_hot)    0.029 LSB      estimate from .noise, input network included
-Comparator offset sigma    at most 2.5 mV          1.80 mV (tt)          0.70 mV        schematic, 30 mismatch samples
-Trip agreement             at most 0.25 LSB        0.099 LSB (ss_cold)   0.151 LSB      model's trip point against the transistors' bracket
-Comparator power           at most 0.20 uW         0.150 uW (tt)         0.050 uW       comparator and its clock buffer, transistors
+Bottom-plate weights       at most 0.125 LSB       0.085 LSB (ff_hot)    0.040 LSB      extracted blocks, 21 weights
+Comparator noise           at most 0.25 LSB rms    0.181 LSB (ff_hot)    0.069 LSB      estimate from .noise, input network included
+Comparator offset sigma    at most 2.5 mV          1.71 mV (tt)          0.79 mV        extracted, 30 mismatch samples
+Trip agreement             at most 0.25 LSB        0.224 LSB (tt)        0.026 LSB      model's trip point against the transistors' bracket
+Comparator power           at most 0.20 uW         0.336 uW (tt)         missed         extracted comparator and its clock buffer
 Logic power                at most 0.40 uW         1.079 uW (tt)         missed         the flow's report, three recorded attempts
-Power budget               at most 0.80 uW         1.430 uW (tt)         missed         power bench and the flow's report
+Power budget               at most 0.80 uW         1.632 uW (tt)         missed         power bench and the flow's report
 Unconstrained endpoints    none                    0                                    routed, both corners
-Sampler settling           at most 6250 ns         697 ns (ss_cold)      5553 ns        schematic blocks on the extracted array
-Reset settling             at most 6250 ns         753 ns (ss_cold)      5497 ns        schematic blocks on the extracted array
-Driver settling            at most 625 ns          121 ns (ss_cold)      504 ns         schematic blocks on the extracted array
+Sampler settling           at most 6250 ns         703 ns (ss_cold)      5547 ns        extracted blocks
+Reset settling             at most 6250 ns         760 ns (ss_cold)      5490 ns        extracted blocks
+Driver settling            at most 625 ns          127 ns (ss_cold)      498 ns         extracted blocks
 =========================  ======================  ====================  =============  ==========================================
 
 The code error compares each integer output code with the line through the two end conversions, each refined by its end-of-conversion residue, at nine DC inputs from 5% to 95% of vref through 10 kOhm, in normal mode with the pins unprogrammed.
@@ -146,18 +146,18 @@ The power at 50 kS/s, 1.8 V and 27 C is broken down in the table below (power be
 =====================================  ==========  =====================================================
 Part                                   Power       Source
 =====================================  ==========  =====================================================
-Comparator with its SR latch           0.130 uW    transistors, vdd_comparator
-Comparator's clock buffer              0.020 uW    transistors, vdd_clock
-Drivers' and switches' kit cells       0.020 uW    transistors, vdd
-DAC switching                          0.180 uW    transistors, vref
-vcm                                    0 uW        transistors; it sinks 0.00003 uW on average, counted as zero
-Analog total                           0.351 uW
+Comparator with its SR latch           0.277 uW    extracted comparator, vdd_comparator
+Comparator's clock buffer              0.058 uW    transistors, vdd_clock, drawn clk net
+Drivers' and switches' kit cells       0.034 uW    transistors, vdd
+DAC switching                          0.183 uW    extracted blocks, vref
+vcm                                    0 uW        transistors; it sinks 0.00001 uW on average, counted as zero
+Analog total                           0.552 uW
 Logic                                  1.079 uW    flow report at tt Liberty, activity from the routed netlist
-Total                                  1.430 uW    limit 6 uW; the power revision's budget of 0.80 uW is missed
+Total                                  1.632 uW    limit 6 uW; the power revision's budget of 0.80 uW is missed
 =====================================  ==========  =====================================================
 
-With the model's median SNDR at tt from the same run (58.58 dB, an ENOB of 9.44 bits), the Walden figure of merit P / (2^ENOB fs) is 41 fJ a conversion step. The analog parts alone come to 10 fJ a conversion step.
-The comparator takes 0.327 pJ a decision at 0.5 LSB overdrive at tt and 0.416 pJ at ff_hot (comparator bench, ``signoff sim signoff/adc.toml comparator --corner C --samples 0``, schematic).
+With the model's median SNDR at tt from the same run (58.91 dB, an ENOB of 9.49 bits), the Walden figure of merit P / (2^ENOB fs) is 45 fJ a conversion step. The analog parts alone come to 15 fJ a conversion step.
+The schematic comparator took 0.327 pJ a decision at 0.5 LSB overdrive at tt and 0.416 pJ at ff_hot (comparator bench, ``signoff sim signoff/adc.toml comparator --corner C --samples 0``); the extracted comparator has not been run at those corners.
 
 7. Production test and calibration
 ----------------------------------
@@ -182,22 +182,22 @@ A truncated, garbled, non-finite, duplicated or wrong-mode record is refused wit
 7.2 Results
 ~~~~~~~~~~~
 
-The table below gives the calibration bench's figures at each corner, from the model over 200 fixed-seed draws of every unit capacitor at 1% sigma, with the comparator's trip point drawn from a Gaussian of 2.5 mV sigma (the comparator_offset row's limit) about the corner's own.
+The table below gives the calibration bench's figures at each corner in the run of section 4, from the model over 200 fixed-seed draws of every unit capacitor at 1% sigma, with the comparator's trip point drawn from a Gaussian of 2.5 mV sigma (the comparator_offset row's limit) about the corner's own.
 
 =====================================================  ========  ========  ========
 Figure                                                 tt        ss_cold   ff_hot
 =====================================================  ========  ========  ========
 Identification error over spread, pooled               0.0554    0.0554    0.0553
 Identification error over spread, 90th percentile      0.083     0.083     0.084
-Residual ratio of the fit, median                      0.141     0.111     0.146
+Residual ratio of the fit, median                      0.128     0.105     0.127
 Peak static INL before reassignment, 90th percentile   1.50 LSB  1.49 LSB  1.52 LSB
-Peak static INL after reassignment, 90th percentile    0.72 LSB  0.73 LSB  0.73 LSB
-Draws within 1.0 LSB after reassignment (trim yield)   99.5%     99.5%     99.0%
-Confirming records within 1.0 LSB (noise on)           99.0%     98.5%     97.5%
-SNDR after reassignment, median (estimate)             58.58 dB  59.37 dB  58.47 dB
-SNDR after reassignment, 10th percentile (estimate)    57.71 dB  58.27 dB  57.64 dB
-One-ended fill, peak INL 90th percentile (no row)      0.54 LSB  0.53 LSB  0.53 LSB
-Ramp over-range at each end                            13.3 mV   13.2 mV   13.4 mV
+Peak static INL after reassignment, 90th percentile    0.75 LSB  0.72 LSB  0.73 LSB
+Draws within 1.0 LSB after reassignment (trim yield)   99.0%     99.0%     99.5%
+Confirming records within 1.0 LSB (noise on)           98.0%     99.0%     99.0%
+SNDR after reassignment, median (estimate)             58.91 dB  59.48 dB  58.91 dB
+SNDR after reassignment, 10th percentile (estimate)    57.90 dB  58.36 dB  57.94 dB
+One-ended fill, peak INL 90th percentile (no row)      0.56 LSB  0.54 LSB  0.55 LSB
+Ramp over-range at each end                            13.5 mV   13.4 mV   13.6 mV
 Records refused                                        0         0         0
 =====================================================  ========  ========  ========
 

@@ -272,3 +272,51 @@ The routed logic still has max-slew violations in the flow's finish report: 16 o
 Written as clk & ~convert, the reset register's gate was synthesized as an inverter on clk and a NOR, so no cell had clk and an enable as inputs and the constraints stopped ("enable input of reset_gate: found 0"). convert is now inverted outside the gate's module, so clk reaches exactly one NAND.
 The clock step then crashed (signal 11) after it had cloned the gate's inverter, as in note 30, so the gate's cells are kept as synthesized too.
 With reset_clock defined on the inverter's output, OpenSTA also applied its own clock-gating check to the NAND, and the multicycle settings moved that check's hold by a cycle, so hold slack read -1248.8 ns (slow) and -1249.7 ns (fast). The clock is now defined on the NAND's output, inverted, as the group clocks are, and only the data checks time the enable.
+
+33. Integer division in the comparator's layout script
+------------------------------------------------------
+
+A gate-pad patch placed at `$w / 2` drew at zero for xl_tail (w = 1), because Tcl divides two integers as integers, and the patch shorted that device's drain to its source.
+LVS found the short. Every half width is now taken as `$w / 2.0`.
+
+34. Via1 on a narrow strip and unused gate pads
+-----------------------------------------------
+
+A 0.26 um via1 on a 0.23 um source or drain strip, or on a gate pad, failed via.5a for want of enclosure. A met1 patch as wide as the via, reaching 0.03 um past it along the strip, mends it.
+Every generated device also leaves an unused l = 0.15 gate pad under met1.6's minimum area, and each is grown to 0.29 um x 0.29 um.
+
+35. Resistors extracted as generic poly
+---------------------------------------
+
+Written after `drc check` under the drc(full) style, the comparator's GDS lost the resistors' RPM layer, so extraction read the two 40 kOhm resistors as res_generic_po and LVS failed.
+The script now writes the GDS before it runs DRC.
+
+36. Dummy fingers of the input pair
+-----------------------------------
+
+Dummies with their gates on vss and both diffusions on one di net were not dropped, because signoff drops only a device whose drain, gate and source share one net, so LVS counted two extra nfets.
+Tied to di instead, they passed LVS but loaded the integration nodes, and Magic gave one of them the whole di diffusion area again: the extracted comparator took 188 ns to decide at ss_cold (comparator bench, `signoff sim signoff/comparator.toml comparator --corner ss_cold`).
+The dummies now keep only their poly, 0.075 um from the diffusion, with the gate on the guard ring, so the pair's end fingers see the same poly neighbours and no device is added.
+
+37. Script errors and moved labels
+----------------------------------
+
+Magic stops a script at a Tcl error but still exits 0, so a GDS from a half-run script was written once. The script now ends with an explicit `exit 1` on any DRC error, and the Makefile fails on it.
+A loop variable named like a placement variable wiped the ground bars and left via3 with no met4 over it, and port labels left on old stub coordinates landed on other nets (LVS: "outp and vdd shorted"). Both were found by DRC and LVS and mended in the script.
+met4 wider than 3 um needs 0.4 um spacing (met4.5b), and met3 inside the pair must keep 1.34 um from the integration capacitors (capm.11), so a gate spine and the pair's met3 bars were moved.
+
+38. Drawn comparator too slow at ss_cold
+----------------------------------------
+
+The first extraction of the drawn comparator decided in 59.15 ns at ss_cold against the 50 ns of comparator_resolution, where the schematic had taken 29.74 ns with its estimated wire loads (1 fF on di and tail).
+Drawn, di carries about 13 fF a side (1.7 fF of it Magic's fringe on each 3.5 um capacitor, most of the rest inside the pair between strips and gates) and the tail about 15 fF.
+Scaled in a copy of the extracted netlist, halving the di wiring gave 50.3 ns, halving the tail wiring 52.3 ns, xcdi at 3.0 um 47.3 ns and xctail at 17 um 39.2 ns.
+No drawing halves either node, and xcdi sets the noise estimate, so the tail capacitor was raised from 15 um x 15 um to 17 um x 17 um in the schematic and the layout. The drawn comparator then decided in 38.73 ns at ss_cold (`signoff sim signoff/comparator.toml comparator --corner ss_cold --samples 0`).
+
+39. Inconsistent decisions at ss_cold on the extracted blocks
+-------------------------------------------------------------
+
+With all five blocks extracted, the adc bench at ss_cold decided 0 at a trial of 0.2701 mV (conversion 8, code 957) and 1 at 0.2005 mV (conversion 3, code 390), so no single threshold explains the run and the adc and agreement benches stop with "decisions inconsistent" (`signoff run signoff/adc.toml --only spec`).
+The drawn comparator's trip point inside the converter therefore moves by at least 0.07 mV, about 0.07 LSB, between these codes, where the schematic comparator's decisions had left a consistent bracket of 0.27 to 0.44 mV at the same corner.
+The extracted comparator's couplings between the pair's drains and the opposite gates are not mirrored: di_p to gate_n is 0.150 fF and di_n to gate_p 0.060 fF, while di_p to gate_p (1.964 fF) and di_n to gate_n (2.010 fF) and the gates to the tail (1.744 and 1.812 fF) differ by less (read from the extracted netlist of that run). A 0.09 fF difference swung by the 0.55 V drop of di moves about 0.05 fC onto a gate's 0.46 pF, about 0.1 mV, the size of the inconsistency, so it is the first suspect, but no run has tested it yet.
+The measurement is not widened to pass it. linearity_corners, agreement and trip_agreement stand in signoff/pending at ss_cold until the code dependence of the drawn comparator's kickback is found and removed.

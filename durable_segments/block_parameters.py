@@ -12,6 +12,7 @@ from pathlib import Path
 
 from durable_segments.cli import environment, report
 from durable_segments import spice
+from durable_segments import noise_bench
 
 ROOT     = Path(__file__).resolve().parents[1]
 BENCHES  = ROOT / "benches"
@@ -155,6 +156,8 @@ def array_view(netlist):
 
 
 def deck(name, header, netlist, pdk_root, values=None):
+    if name == "noise":
+        return noise_bench.deck(header, netlist, pdk_root, values)
     return spice.deck(BENCHES / DECKS[name][0], header, netlist, pdk_root, values)
 
 

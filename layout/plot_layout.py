@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------------
-# plot_layout.py   PNG of the drawn DAC array
+# plot_layout.py   PNG of a drawn block
 # ----------------------------------------------------------------------------
 # Run under KLayout: klayout -zz -r layout/plot_layout.py -rd gds=IN -rd png=OUT
+# Add -rd layers=transistor for a block of transistors.
 
 import pya
 
@@ -12,8 +13,20 @@ LAYERS = [
     (71, 20, 0xD02020, 2,  "met4"),
     (70, 44, 0x000000, 0,  "via3"),
 ]
-WIDTH  = 1200
+TRANSISTOR_LAYERS = [
+    (65, 20, 0x30A030, 5,  "diff"),
+    (66, 20, 0xD02020, 9,  "poly"),
+    (67, 20, 0x8040C0, 2,  "li1"),
+    (68, 20, 0x3060FF, 5,  "met1"),
+    (69, 20, 0xE000E0, 9,  "met2"),
+    (70, 20, 0x00A0A0, 2,  "met3"),
+    (89, 44, 0xE0A000, 9,  "capm"),
+    (71, 20, 0x806000, 1,  "met4"),
+]
 HEIGHT = 600
+if globals().get("layers") == "transistor":
+    LAYERS = TRANSISTOR_LAYERS
+    HEIGHT = 1000
 
 view = pya.LayoutView()
 view.set_config("background-color", "#ffffff")
@@ -36,6 +49,10 @@ properties.name = "labels"
 properties.frame_color = 0x000000
 view.insert_layer(view.end_layers(), properties)
 
+# the picture keeps the layout's aspect ratio
+box = view.cellview(index).layout().top_cell().dbbox()
+width = max(200, int(HEIGHT * box.width() / box.height()))
+
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, WIDTH, HEIGHT)
+view.save_image(png, width, HEIGHT)

@@ -6,7 +6,7 @@ The top four bits drive fifteen 4-unit segments through a thermometer decoder wh
 A production tester identifies each segment capacitor's error from one INL record taken in test mode and then reprograms the pins, so that the segments are reassigned without trimming any capacitor.
 
 The analog blocks are SPICE subcircuits on the SKY130 PDK, sized from gm/ID, switch and delay tables generated in ngspice (tables/).
-The DAC array is drawn by a short gdstk script, and every bench simulates its extracted netlist.
+The DAC array is drawn by a short gdstk script and the comparator, sampler, driver and reset switch by short Magic scripts with the kit's device generators, and every bench simulates their extracted netlists.
 The SAR control is synthesisable SystemVerilog and runs in ngspice's d_cosim (Icarus) during whole-converter simulation, with kit standard cells between its outputs and the drivers. It goes through the kit's stock OpenROAD flow.
 A real-number SystemVerilog model of the analog core runs around the same logic in Verilator, with every capacitor, parasitic, injection and the comparator's offset and noise taken from block simulations at the corner.
 The tester procedure (durable_segments/tester.py) runs on that model.
@@ -67,40 +67,82 @@ The extraction (Magic, capacitance only, `signoff extract signoff/dac_array.toml
 The first extraction, with Ct set for an estimated Cpb of 1.5 fF, gave a sub-DAC weight of 15.80 LSB at tt (doc/design_notes.rst, note 7).
 `signoff run signoff/dac_array.toml` finds no DRC error in KLayout's deck or Magic's full rules, and LVS matches.
 
+### Transistor blocks
+
+The comparator, sampler, driver and reset switch are each drawn by a Magic script in layout/ (comparator.tcl, sampler.tcl, driver.tcl, reset_switch.tcl), which places the kit's generated devices, wires them, runs Magic's full DRC and writes build/gds/BLOCK.gds (`make layout`).
+Each block has its own sign-off configuration of kind analog (signoff/comparator.toml, sampler.toml, driver.toml, reset_switch.toml) that lists it alone with its layout, runs DRC in KLayout's deck and Magic's full rules, LVS against its schematic and its own row on the extracted block at the three corners.
+signoff/comparator.toml includes the locked comparator table (comparator_resolution at ss_cold).
+The converter's netlist instantiates the one sampler cell 17 times and the one driver cell 21 times, as before.
+The table below gives each drawn block's size from the sign-off runs of section 8.
+
+| Block | Area | Devices drawn | DRC errors | LVS |
+|---|---|---|---|---|
+| comparator | 4,779 um2 | 34 MOSFETs (the input pair as eight fingers), 5 MIM capacitors, 2 poly resistors | 0 | match |
+| sampler | 11.7 um2 | 2 MOSFETs | 0 | match |
+| driver | 14.4 um2 | 4 MOSFETs (two two-finger stacks) | 0 | match |
+| reset_switch | 30.5 um2 | 3 MOSFETs | 0 | match |
+
+![Comparator layout](doc/comparator_layout.png)
+
+The comparator's input pair is a cross-coupled quad on the symmetry axis, A A B B over B B A A, with a poly-only dummy finger at each end of each row, inside one guard ring.
+Every _p device of the latch, precharge and buffers sits at the mirror position of its _n twin, and the two input networks (40 kOhm poly resistor and 15 um MIM) and the two integration capacitors are mirrored about the same axis.
+The tail switch and the tail capacitor sit on the axis, the capacitor above the rows, so that the bias wiring never passes the pair.
+Nets run on met3 tracks in channels between the rows and join across channels on met4 spines, each track of a _p net mirrored by its _n twin.
+After extraction the couplings of gate_p and gate_n to their neighbours agree within about 0.1 fF.
+The layout failures met while drawing are notes 33 to 38 of doc/design_notes.rst.
+
 ## 3 Results
 
-Each figure below was printed by the whole sign-off run `signoff run signoff/adc.toml` inside the CI run of section 8 (commit c414476, decks, logs and tables in build/signoff/adc/spec/), except those of the sub-DAC weight on the array alone, which come from `signoff run signoff/dac_array.toml` in the same CI run.
-Every transistor figure comes from the schematic blocks with the extracted DAC array, and every model figure from the real-number model with its parameters from block simulations at the same corner.
+Each transistor figure below was printed by the sign-off run of the rows on the five extracted blocks, `signoff run signoff/adc.toml --only spec`, on the design of the commit that drew the comparator, sampler, driver and reset switch (decks, logs and tables in build/signoff/adc/spec/), and every model figure by the real-number model with its parameters from block simulations on the same extracted blocks at the same corner.
+signoff labels the transistor rows "met on the schematic" because the kit's standard cells in the benches are simulated from their SPICE netlists; every block of the converter core is extracted.
 The table gives each row of the specification and each row of the project's own with its figure.
-Every row of the specification is met. Two rows of the project's own are missed and stand in signoff/pending: logic_power, after three recorded attempts (doc/attempts/logic_power.rst), and power_budget, which follows from it.
+Rows not met stand in signoff/pending: logic_power after three recorded attempts (doc/attempts/logic_power.rst), power_budget, which follows from it and from comparator_power, comparator_power after its first attempt on the drawn comparator (doc/attempts/comparator_power.rst), and linearity_corners, agreement and trip_agreement, which could not be measured at ss_cold because the drawn comparator's decisions there are inconsistent by 0.07 mV (doc/design_notes.rst, note 39).
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
-| linearity_typical | at most 1.0 LSB, five mismatch samples at tt | 0.526 to 0.693 LSB | extracted array, adc bench, tt, samples 1 to 5 |
-| linearity_corners | at most 2.5 LSB at every corner | 0.469 (tt), 0.500 (ss_cold), 0.537 (ff_hot) LSB | extracted array, adc bench, tt, ss_cold and ff_hot |
-| comparator_resolution | at most 50 ns at ss_cold | 29.74 ns | schematic comparator on the extracted array, comparator bench, ss_cold |
-| sub_dac_weight (adc) | 15.7 to 16.3 LSB | 15.968 (tt), 15.976 (ss_cold), 15.952 (ff_hot) LSB | extracted array, dac bench, tt, ss_cold and ff_hot |
-| sub_dac_weight (dac_array) | 15.7 to 16.3 LSB | as in the adc configuration, with zero DRC errors and an LVS match | extracted array, dac bench in signoff/dac_array.toml |
-| power | at most 6 uW at tt | 1.430 uW (analog 0.351, logic 1.079) | analog: extracted array and schematic blocks, power bench, tt. Logic: the flow's power report at tt Liberty, 1.8 V, with activity from a gate-level run of the routed netlist |
+| linearity_typical | at most 1.0 LSB, five mismatch samples at tt | 0.521 to 0.691 LSB | extracted blocks, adc bench, tt, samples 1 to 5 |
+| linearity_corners | at most 2.5 LSB at every corner | 0.592 (tt), not measured (ss_cold), 0.577 (ff_hot) LSB | extracted blocks, adc bench; at ss_cold a 0 at 0.2701 mV lies above a 1 at 0.2005 mV |
+| comparator_resolution | at most 50 ns at ss_cold | 38.70 ns | extracted comparator, comparator bench, ss_cold |
+| sub_dac_weight (adc) | 15.7 to 16.3 LSB | 15.967 (tt), 15.975 (ss_cold), 15.951 (ff_hot) LSB | extracted blocks, dac bench |
+| power | at most 6 uW at tt | 1.632 uW (analog 0.552, logic 1.079) | analog: extracted blocks, power bench, tt. Logic: the flow's power report at tt Liberty, 1.8 V, with activity from a gate-level run of the routed netlist |
 | identification | at most 0.25 | 0.0554 (tt), 0.0554 (ss_cold), 0.0553 (ff_hot) | model, calibration bench, 200 draws at each corner |
-| trim_yield | at least 90% | 99.5 (tt), 99.5 (ss_cold), 99.0 (ff_hot) % | model, calibration bench, 200 draws at each corner |
-| agreement | at most 0.5 LSB | 0.059 (tt), 0.100 (ss_cold), 0.036 (ff_hot) LSB | model against the extracted array and schematic blocks, agreement bench, every corner |
-| sndr (stretch) | at least 57 dB | 58.58 (tt), 59.37 (ss_cold), 58.47 (ff_hot) dB, median of 200 draws | model after trim, with the comparator noise estimated from .noise, calibration bench |
+| trim_yield | at least 90% | 99.0 (tt), 99.0 (ss_cold), 99.5 (ff_hot) % | model, calibration bench, 200 draws at each corner |
+| agreement | at most 0.5 LSB | 0.216 (tt), not measured (ss_cold), 0.078 (ff_hot) LSB | model against the extracted blocks, agreement bench |
+| sndr (stretch) | at least 57 dB | 58.91 (tt), 59.48 (ss_cold), 58.91 (ff_hot) dB, median of 200 draws | model after trim, with the comparator noise estimated from .noise, calibration bench |
 | logic_bench | no failures | 0 failures of 3313 checks | RTL around the model, logic bench |
 | logic_reset | no unknown output | 0 | RTL in Icarus, reset bench |
 | route_violations | none | 0 | stock OpenROAD flow, flow bench |
 | setup and hold slack | at least 0 at slow and fast, 5% derate | setup 367.17 and hold 0.658 ns (slow), setup 372.74 and hold 0.217 ns (fast) | routed netlist, flow bench (ss_n40C_1v60 and ff_n40C_1v95 Liberty, one corner loaded at a time) |
 | unconstrained_endpoints (project) | none | 0 | routed netlist, flow bench, the larger count of the two corners |
 | logic_power (project) | at most 0.40 uW at tt | 1.0793 uW, missed | routed netlist, the flow's power report at tt Liberty with activity from a gate-level run, flow bench |
-| comparator_power (project) | at most 0.20 uW at tt | 0.150 uW (comparator 0.130, clock buffer 0.020) | schematic comparator on its own supply, power bench, tt |
-| power_budget (project) | at most 0.80 uW at tt | 1.430 uW, missed | analog: extracted array and schematic blocks, power bench, tt. Logic: routed netlist, the flow's power report at tt |
-| trip_agreement (project) | at most 0.25 LSB | 0.050 (tt), 0.099 (ss_cold), 0.039 (ff_hot) LSB | model's trip point against the transistors' bracket, agreement bench, every corner |
-| bottom_plate_weights (project) | at most 0.125 LSB | 0.079 (tt), 0.074 (ss_cold), 0.087 (ff_hot) LSB | extracted array, dac bench, every corner |
-| comparator_noise (project) | at most 0.25 LSB rms | 0.211 (tt), 0.134 (ss_cold), 0.221 (ff_hot) LSB rms | schematic comparator, estimate from .noise, comparator_noise bench, every corner |
-| comparator_offset (project) | sigma at most 2.5 mV | 1.80 mV | schematic comparator, comparator_trip bench, 30 fixed-seed samples at tt |
-| sampler_settling (project) | at most 6250 ns | 303 (tt), 697 (ss_cold), 218 (ff_hot) ns | schematic sampler on the extracted array, sampler bench, every corner |
-| reset_settling (project) | at most 6250 ns | 270 (tt), 753 (ss_cold), 181 (ff_hot) ns | schematic reset switch on the extracted array, reset_switch bench, every corner |
-| driver_settling (project) | at most 625 ns | 84.4 (tt), 121.1 (ss_cold), 62.4 (ff_hot) ns | schematic driver on the extracted array, driver bench, every corner |
+| comparator_power (project) | at most 0.20 uW at tt | 0.336 uW (comparator 0.277, clock buffer 0.058), missed | extracted comparator on its own supply, power bench, tt |
+| power_budget (project) | at most 0.80 uW at tt | 1.632 uW, missed | analog: extracted blocks, power bench, tt. Logic: routed netlist, the flow's power report at tt |
+| trip_agreement (project) | at most 0.25 LSB | 0.224 (tt), not measured (ss_cold), 0.052 (ff_hot) LSB | model's trip point against the transistors' bracket, agreement bench |
+| bottom_plate_weights (project) | at most 0.125 LSB | 0.078 (tt), 0.073 (ss_cold), 0.085 (ff_hot) LSB | extracted blocks, dac bench, every corner |
+| comparator_noise (project) | at most 0.25 LSB rms | 0.176 (tt), 0.120 (ss_cold), 0.181 (ff_hot) LSB rms | extracted comparator, estimate from .noise, comparator_noise bench, every corner |
+| comparator_offset (project) | sigma at most 2.5 mV | 1.71 mV | extracted comparator, comparator_trip bench, 30 fixed-seed samples at tt |
+| sampler_settling (project) | at most 6250 ns | 307 (tt), 703 (ss_cold), 222 (ff_hot) ns | extracted blocks, sampler bench, every corner |
+| reset_settling (project) | at most 6250 ns | 274 (tt), 760 (ss_cold), 184 (ff_hot) ns | extracted blocks, reset_switch bench, every corner |
+| driver_settling (project) | at most 625 ns | 90.0 (tt), 126.9 (ss_cold), 66.8 (ff_hot) ns | extracted blocks, driver bench, every corner |
+
+### Schematic against extracted blocks
+
+The table below sets the figures of the drawn blocks beside those of their schematics.
+The schematic figures come from the CI run of commit c414476 (schematic blocks with estimated wire loads on the extracted array), the extracted ones from the run named above, except the comparator's trip point, which is the comparator bench's trip_mv at ss_cold in that run and, for the schematic, in `signoff run` of the rows on the same design with the comparator alone left as a schematic without wire loads.
+
+| Figure | Schematic | Extracted |
+|---|---|---|
+| Comparator decision time at 0.5 LSB, ss_cold | 29.74 ns | 38.70 ns (tail capacitor raised from 15 um to 17 um, note 38) |
+| Comparator noise estimate, tt / ss_cold / ff_hot | 0.211 / 0.134 / 0.221 LSB rms | 0.176 / 0.120 / 0.181 LSB rms |
+| Comparator offset sigma, 30 samples at tt | 1.80 mV | 1.71 mV |
+| Comparator trip point in the comparator bench, ss_cold | 0.767 mV | 0.663 mV |
+| Comparator with clock buffer, power at tt | 0.150 uW | 0.336 uW |
+| Sampler settling, tt / ss_cold / ff_hot | 303 / 697 / 218 ns | 307 / 703 / 222 ns |
+| Reset settling, tt / ss_cold / ff_hot | 270 / 753 / 181 ns | 274 / 760 / 184 ns |
+| Driver settling, tt / ss_cold / ff_hot | 84.4 / 121.1 / 62.4 ns | 90.0 / 126.9 / 66.8 ns |
+
+The larger tail capacitor lengthens the preamp's integration, which lowers the noise estimate, and the drawn comparator's wiring raises its power (doc/attempts/comparator_power.rst).
+The noise bench finds the input pair's devices in the simulated netlist by their gate nets (durable_segments/noise_bench.py), because extraction numbers the pair's eight fingers as separate devices.
 
 ### Power and figure of merit
 
@@ -108,28 +150,33 @@ The power at tt splits as in the table below (power bench and flow bench of the 
 
 | Part | Power | Source |
 |---|---|---|
-| Comparator with its SR latch (vdd_comparator) | 0.130 uW | transistors |
-| Comparator's clock buffer (vdd_clock) | 0.020 uW | transistors |
-| Drivers' and switches' kit cells (vdd) | 0.020 uW | transistors |
-| DAC switching (vref) | 0.180 uW | transistors |
-| vcm | -0.00003 uW, counted as 0 | transistors; a source that sinks on average counts as zero |
-| Analog in all | 0.351 uW | |
+| Comparator with its SR latch (vdd_comparator) | 0.277 uW | extracted comparator |
+| Comparator's clock buffer (vdd_clock) | 0.058 uW | transistors, with the drawn clk net |
+| Drivers' and switches' kit cells (vdd) | 0.034 uW | transistors |
+| DAC switching (vref) | 0.183 uW | extracted blocks |
+| vcm | -0.00001 uW, counted as 0 | transistors; a source that sinks on average counts as zero |
+| Analog in all | 0.552 uW | |
 | Logic | 1.079 uW | the flow's power report at tt Liberty, activity from the routed netlist |
-| Total | 1.430 uW | limit 6 uW; budget of the power revision 0.80 uW, missed |
+| Total | 1.632 uW | limit 6 uW; budget of the power revision 0.80 uW, missed |
 
-With the model's SNDR at tt from the same run (58.58 dB median after trim, an ENOB of 9.44 bits), the Walden figure of merit P / (2^ENOB fs) is 1.430 uW / (2^9.44 x 50 kS/s) = 41 fJ a conversion step, against about 75 fJ before the power revision and the 22 fJ that the 0.80 uW budget would give.
-The analog parts alone come to 10 fJ a conversion step. The logic is the rest: after three attempts it draws 1.079 uW against its 0.40 uW line (doc/attempts/logic_power.rst).
+With the model's SNDR at tt from the same run (58.91 dB median after trim, an ENOB of 9.49 bits), the Walden figure of merit P / (2^ENOB fs) is 1.632 uW / (2^9.49 x 50 kS/s) = 45 fJ a conversion step, against 41 fJ with the schematic blocks and the 22 fJ that the 0.80 uW budget would give.
+The analog parts alone come to 15 fJ a conversion step. The logic is the rest: after three attempts it draws 1.079 uW against its 0.40 uW line (doc/attempts/logic_power.rst).
+
+`make spectrum` converts 128 samples of a coherent sine (13 cycles, -0.5 dBFS) held for each conversion, on the five extracted blocks at tt, as eight ngspice runs of 16 conversions side by side with one thread each.
+The comparator's noise is added as a seeded source in series with vcm, a fresh Gaussian value for each decision with the rms of the noise bench's .noise estimate at the corner (165.1 uV), so the result is an estimate labelled as such; the array has no mismatch in this run.
+On the design of the commit that drew the blocks it gave an SNDR of 61.26 dB (ENOB 9.88 bits) with no failed run, in 4,103 s of ngspice CPU time and about 10 minutes on 8 cores.
+That is above the model's 58.91 dB median at tt, which includes 1% unit mismatch after reassignment, and with the 1.632 uW of the same design it gives a Walden figure of merit of 35 fJ a conversion step for the nominal part.
 
 The limit of bottom_plate_weights is half of the 0.25 LSB that the code-error budget gives to capacitor mismatch and bridge error, the other half being left to the random mismatch of the units.
 The block rows start each block from its worst state and load it with the drawn array and the other blocks of the converter core.
-The comparator bench sets T as a floating node on the drawn array before each decision, and prints the offset of decisions 2 to 10 of a burst against the first after a long precharge. It is zero within the 2 uV search step at every corner (comparator bench at ss_cold in the sign-off run, and at tt and ff_hot in `signoff sim signoff/adc.toml comparator --corner C --samples 0`).
+The comparator bench sets T as a floating node on the drawn array before each decision, and prints the offset of decisions 2 to 10 of a burst against the first after a long precharge. It is zero within the 2 uV search step on the extracted comparator at ss_cold (comparator bench in the run named above), and it was zero at tt and ff_hot on the schematic comparator (`signoff sim signoff/adc.toml comparator --corner C --samples 0`), which have not been run on the extracted comparator.
 The noise figure is an estimate, because ngspice has no periodic noise analysis. The deck takes the input network's kT/C at the precharge point and the pair's noise at a frozen integration point, weighted by the decision's averaging window.
 
 The code error compares each integer output code with the line through the two end conversions, each refined by its end-of-conversion residue.
 The comparator threshold is known only to lie between the closest trials decided either way, and an error in it moves every code error by the same amount, so the error is evaluated at both ends of that bracket and the larger worst error is printed.
 A residue more than 0.25 LSB outside the window around the threshold (or half the bracket, where that is wider) fails the bench as a wrong decision. The floor is the comparator's noise budget, within which a decision can go either way without being wrong.
 
-At ss_cold the conversion of 1.005 V, the input nearest 1.0 V, gave code 844, the same code as at tt, and no code error at ss_cold exceeded 0.500 LSB (adc bench, ss_cold, extracted array).
+With the schematic blocks, the conversion of 1.005 V at ss_cold, the input nearest 1.0 V, gave code 844, the same code as at tt, and no code error at ss_cold exceeded 0.500 LSB (CI run of commit c414476). On the extracted blocks the ss_cold run stops on inconsistent decisions (note 39).
 
 signoff/pending lists every row not met and every part of the specification not built yet, with its reason.
 
@@ -202,7 +249,10 @@ The commands below set up and check the design from a clone with the PDK in $PDK
 ```
 make adc          # builds everything and runs the whole ADC at typical
 make test         # builds everything (logic, model, logic bench, flow, layout) and runs the tests
-make signoff      # both sign-off configurations, as CI runs them
+make signoff      # every sign-off configuration, as CI runs them
+make layout       # the drawn blocks' GDS in build/gds (part of make all)
+make layout_png   # redraws doc/layout.png and doc/comparator_layout.png
+make spectrum     # the whole ADC's SNDR on transistors at typical, 128 conversions
 make delays       # regenerates tables/delay_*.csv from the blocks' netlists
 make crossings    # block benches at the crossing corners, into crossings/results.md
 make integration  # the adc bench under gear and trap side by side
@@ -225,20 +275,26 @@ The Python packages that the build, benches and tests import are pinned in requi
 
 ## 8 Sign-off
 
-The project needs the `signoff` tool, which judges every row of the specification in signoff/adc.toml and signoff/dac_array.toml and the locked limits they include.
+The project needs the `signoff` tool, which judges every row of the specification in signoff/adc.toml, signoff/dac_array.toml and signoff/comparator.toml and the locked limits they include, and the project's own rows of the drawn blocks in signoff/sampler.toml, signoff/driver.toml and signoff/reset_switch.toml. `.ci/run` runs the six configurations side by side and prints each one's log, wall time and verdict.
 The last line of a run gives the verdict.
 Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in signoff/pending.
-signoff/pending is not empty. It lists logic_power (1.0793 uW against 0.40 uW, missed after three recorded attempts), power_budget (1.430 uW against 0.80 uW, which follows from it), and the configuration of the drawn comparator, which is not built yet.
+signoff/pending is not empty. It lists logic_power (1.0793 uW against 0.40 uW, missed after three recorded attempts), comparator_power (0.336 uW against 0.20 uW on the drawn comparator, one recorded attempt), power_budget (1.632 uW against 0.80 uW, which follows from both), and linearity_corners, agreement and trip_agreement, which are not measured at ss_cold on the extracted blocks because the drawn comparator's decisions are inconsistent there by 0.07 mV.
 `.ci/run` passed (exit 0) in a fresh clone of commit c414476, with a copy of shared/ beside it and an empty HOME, in 2485 s (41 min 25 s) on this machine (8 cores): 233 tests passed, adc SIGNOFF OPEN with only the two pending rows failed (2095 s, of which the rows took 1088 s and the faults 1006 s) and dac_array SIGNOFF PASS (35 s). Every figure of signoff/adc.toml equals that of the CI run of commit b81e4e0 before it (2489 s), which had the same circuits and a logic netlist with the same figures.
 This misses the specification's aim of 30 minutes for CI by about 11 minutes. The eight whole-ADC transients take 337 to 390 s each on one thread, about a quarter longer than with the comparator before the power revision, and the four planted faults run their benches again (1006 s).
-The figures of section 3 come from that run.
+The figures of section 3 come from the run named there.
 
-Four planted faults are checked by every run of signoff/adc.toml, with the figures in the table below from that run.
+Four planted faults are checked by every run of signoff/adc.toml, with the figures in the table below from the CI run of commit c414476 unless the row says otherwise.
 
 | Fault | Slip | Row | Figure |
 |---|---|---|---|
-| comparator_long_tail | the preamp's tail switch drawn at l = 10 um instead of 1 um | comparator_resolution | 126.8 ns at ss_cold |
+| comparator_small_tail | the tail capacitor entered as 12 um instead of 17 um in the layout script and the schematic alike, so LVS still matches | comparator_resolution | 267.6 ns at ss_cold (in a copy of the project, `signoff sim`) |
 | sub3_unit_on_sub2 | one sub3 unit of the drawn array on the sub2 plate | bottom_plate_weights | 1.004 to 1.013 LSB |
 | bridge_one_unit | Cb drawn as one unit (l = 4 um) instead of l = 4.275 um, in the layout and the schematic, so the model's Cb from the extracted array moves the sub-DAC weight by about 0.9 LSB | trim_yield | 29.5 to 43.5% |
 | decoder_upper_bound | the segment decoder leaves out the one added to the bound above mid-scale in normal mode | logic_bench | 110 failures |
+
+Each drawn block's configuration is checked on its own, and signoff/comparator.toml plants one layout fault, in the table below from its sign-off run on this design.
+
+| Fault | Slip | Check | Result |
+|---|---|---|---|
+| comparator_pair_gate | the upper row's A fingers of the input pair take their gate from the gate_n track instead of gate_p, so all four xin_p fingers hang on gate_n | lvs | caught, LVS mismatch |
