@@ -135,9 +135,11 @@ $(FLOW_POWER): rtl/sar_control.sv $(wildcard flow/*) | $(BUILD)
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# one configuration after another; .ci/run runs them side by side
 signoff: all
-	signoff run signoff/adc.toml
-	signoff run signoff/dac_array.toml
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    signoff run $$config || exit 1; \
+	done
 
 adc: all
 	signoff sim signoff/adc.toml adc --corner tt

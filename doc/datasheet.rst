@@ -75,7 +75,7 @@ Sample rate                 50 kS/s
 4. Electrical characteristics
 -----------------------------
 
-Every figure in the tables below was printed by the sign-off run of the rows, ``signoff run signoff/adc.toml --only spec``, on the design that drew the comparator, sampler, driver and reset switch (README, section 3), which CI repeats on every commit.
+Every figure in the tables below was printed by the whole sign-off run ``signoff run signoff/adc.toml`` inside the CI run of commit d8bdb5c (README, section 8), which CI repeats on every commit.
 The worst figure over the corners is given, with its corner, and the margin is its distance from the limit.
 Transistor figures come from the five extracted blocks, and model figures from the real-number model with its parameters from block simulations at the same corner.
 

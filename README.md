@@ -93,7 +93,7 @@ The layout failures met while drawing are notes 33 to 38 of doc/design_notes.rst
 
 ## 3 Results
 
-Each transistor figure below was printed by the sign-off run of the rows on the five extracted blocks, `signoff run signoff/adc.toml --only spec`, on the design of the commit that drew the comparator, sampler, driver and reset switch (decks, logs and tables in build/signoff/adc/spec/), and every model figure by the real-number model with its parameters from block simulations on the same extracted blocks at the same corner.
+Each transistor figure below was printed by the whole sign-off run `signoff run signoff/adc.toml` on the five extracted blocks inside the CI run of commit d8bdb5c of section 8 (decks, logs and tables in build/signoff/adc/spec/), which gave the same figures as a run of the rows alone on the same design before the commit, and every model figure by the real-number model with its parameters from block simulations on the same extracted blocks at the same corner.
 signoff labels the transistor rows "met on the schematic" because the kit's standard cells in the benches are simulated from their SPICE netlists; every block of the converter core is extracted.
 The table gives each row of the specification and each row of the project's own with its figure.
 Rows not met stand in signoff/pending: logic_power after three recorded attempts (doc/attempts/logic_power.rst), power_budget, which follows from it and from comparator_power, comparator_power after its first attempt on the drawn comparator (doc/attempts/comparator_power.rst), and linearity_corners, agreement and trip_agreement, which could not be measured at ss_cold because the drawn comparator's decisions there are inconsistent by 0.07 mV (doc/design_notes.rst, note 39).
@@ -164,7 +164,7 @@ The analog parts alone come to 15 fJ a conversion step. The logic is the rest: a
 
 `make spectrum` converts 128 samples of a coherent sine (13 cycles, -0.5 dBFS) held for each conversion, on the five extracted blocks at tt, as eight ngspice runs of 16 conversions side by side with one thread each.
 The comparator's noise is added as a seeded source in series with vcm, a fresh Gaussian value for each decision with the rms of the noise bench's .noise estimate at the corner (165.1 uV), so the result is an estimate labelled as such; the array has no mismatch in this run.
-On the design of the commit that drew the blocks it gave an SNDR of 61.26 dB (ENOB 9.88 bits) with no failed run, in 4,103 s of ngspice CPU time and about 10 minutes on 8 cores.
+On the design of commit d8bdb5c it gave an SNDR of 61.26 dB (ENOB 9.88 bits) with no failed run, in 4,103 s of ngspice CPU time and about 10 minutes on 8 cores.
 That is above the model's 58.91 dB median at tt, which includes 1% unit mismatch after reassignment, and with the 1.632 uW of the same design it gives a Walden figure of merit of 35 fJ a conversion step for the nominal part.
 
 The limit of bottom_plate_weights is half of the 0.25 LSB that the code-error budget gives to capacitor mismatch and bridge error, the other half being left to the random mismatch of the units.
@@ -280,21 +280,34 @@ The last line of a run gives the verdict.
 Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 signoff/pending is not empty. It lists logic_power (1.0793 uW against 0.40 uW, missed after three recorded attempts), comparator_power (0.336 uW against 0.20 uW on the drawn comparator, one recorded attempt), power_budget (1.632 uW against 0.80 uW, which follows from both), and linearity_corners, agreement and trip_agreement, which are not measured at ss_cold on the extracted blocks because the drawn comparator's decisions are inconsistent there by 0.07 mV.
-`.ci/run` passed (exit 0) in a fresh clone of commit c414476, with a copy of shared/ beside it and an empty HOME, in 2485 s (41 min 25 s) on this machine (8 cores): 233 tests passed, adc SIGNOFF OPEN with only the two pending rows failed (2095 s, of which the rows took 1088 s and the faults 1006 s) and dac_array SIGNOFF PASS (35 s). Every figure of signoff/adc.toml equals that of the CI run of commit b81e4e0 before it (2489 s), which had the same circuits and a logic netlist with the same figures.
-This misses the specification's aim of 30 minutes for CI by about 11 minutes. The eight whole-ADC transients take 337 to 390 s each on one thread, about a quarter longer than with the comparator before the power revision, and the four planted faults run their benches again (1006 s).
+`.ci/run` passed (exit 0) in a fresh clone of commit d8bdb5c, with a copy of shared/ beside it and an empty HOME, in 2229 s (37 min 9 s) on this machine (8 cores), against 2485 s for commit c414476 with one configuration after another and the schematic blocks.
+The table below gives each part's wall time in that run. The six configurations ran side by side after the build and tests.
+
+| Part | Wall time | Verdict |
+|---|---|---|
+| Build (make all: logic, model, logic bench, OpenROAD flow, layouts) and 238 tests | 297 s (the whole less signoff/adc.toml) | passed |
+| signoff/adc.toml | 1932 s (rows 1198 s, the four faults 734 s) | SIGNOFF OPEN, only the six rows of signoff/pending failed |
+| signoff/comparator.toml | 369 s | SIGNOFF PASS |
+| signoff/dac_array.toml | 59 s | SIGNOFF PASS |
+| signoff/sampler.toml | 26 s | SIGNOFF PASS |
+| signoff/reset_switch.toml | 20 s | SIGNOFF PASS |
+| signoff/driver.toml | 18 s | SIGNOFF PASS |
+| Whole of .ci/run | 2229 s | exit 0 |
+
+This still misses the specification's aim of 30 minutes for CI by about 7 minutes. signoff/adc.toml alone takes 32 minutes. Run after it, the block configurations would have added about their 492 s. No bench of signoff/adc.toml was changed for time. One single-thread ngspice run outside CI (note 39) shared the machine during the last ten minutes of the run.
 The figures of section 3 come from the run named there.
 
-Four planted faults are checked by every run of signoff/adc.toml, with the figures in the table below from the CI run of commit c414476 unless the row says otherwise.
+Four planted faults are checked by every run of signoff/adc.toml, with the figures in the table below from the CI run of commit d8bdb5c.
 
 | Fault | Slip | Row | Figure |
 |---|---|---|---|
-| comparator_small_tail | the tail capacitor entered as 12 um instead of 17 um in the layout script and the schematic alike, so LVS still matches | comparator_resolution | 267.6 ns at ss_cold (in a copy of the project, `signoff sim`) |
-| sub3_unit_on_sub2 | one sub3 unit of the drawn array on the sub2 plate | bottom_plate_weights | 1.004 to 1.013 LSB |
-| bridge_one_unit | Cb drawn as one unit (l = 4 um) instead of l = 4.275 um, in the layout and the schematic, so the model's Cb from the extracted array moves the sub-DAC weight by about 0.9 LSB | trim_yield | 29.5 to 43.5% |
+| comparator_small_tail | the tail capacitor entered as 12 um instead of 17 um in the layout script and the schematic alike, so LVS still matches | comparator_resolution | 267.8 ns at ss_cold |
+| sub3_unit_on_sub2 | one sub3 unit of the drawn array on the sub2 plate | bottom_plate_weights | 1.005 to 1.014 LSB |
+| bridge_one_unit | Cb drawn as one unit (l = 4 um) instead of l = 4.275 um, in the layout and the schematic, so the model's Cb from the extracted array moves the sub-DAC weight by about 0.9 LSB | trim_yield | 27 to 42.5% |
 | decoder_upper_bound | the segment decoder leaves out the one added to the bound above mid-scale in normal mode | logic_bench | 110 failures |
 
-Each drawn block's configuration is checked on its own, and signoff/comparator.toml plants one layout fault, in the table below from its sign-off run on this design.
+Each drawn block's configuration is checked on its own, and signoff/comparator.toml plants one layout fault, in the table below from the same CI run.
 
 | Fault | Slip | Check | Result |
 |---|---|---|---|
-| comparator_pair_gate | the upper row's A fingers of the input pair take their gate from the gate_n track instead of gate_p, so all four xin_p fingers hang on gate_n | lvs | caught, LVS mismatch |
+| comparator_pair_gate | the upper row's A fingers of the input pair take their gate from the gate_n track instead of gate_p, so all four xin_p fingers hang on gate_n | lvs | caught: gate_p and gate_n of the schematic are unmatched |
