@@ -319,5 +319,7 @@ No drawing halves either node, and xcdi sets the noise estimate, so the tail cap
 With all five blocks extracted, the adc bench at ss_cold decided 0 at a trial of 0.2701 mV (conversion 8, code 957) and 1 at 0.2005 mV (conversion 3, code 390), so no single threshold explains the run and the adc and agreement benches stop with "decisions inconsistent" (`signoff run signoff/adc.toml --only spec`).
 The drawn comparator's trip point inside the converter therefore moves by at least 0.07 mV, about 0.07 LSB, between these codes, where the schematic comparator's decisions had left a consistent bracket of 0.27 to 0.44 mV at the same corner.
 The extracted comparator's couplings between the pair's drains and the opposite gates are not mirrored: di_p to gate_n is 0.150 fF and di_n to gate_p 0.060 fF, while di_p to gate_p (1.964 fF) and di_n to gate_n (2.010 fF) and the gates to the tail (1.744 and 1.812 fF) differ by less (read from the extracted netlist of that run). A 0.09 fF difference swung by the 0.55 V drop of di moves about 0.05 fC onto a gate's 0.46 pF, about 0.1 mV, the size of the inconsistency, so it was the first suspect.
-With both cross couplings set to their mean (0.105 fF) in a copy of the extracted netlist, the adc bench at ss_cold took exactly the same decisions, with the same 0 at 0.2701 mV and 1 at 0.2005 mV (`signoff sim` with the copy as the comparator's extracted netlist, outside the project), so the asymmetry is not the cause, and the cause is still to be found.
+With both cross couplings set to their mean (0.105 fF) in a copy of the extracted netlist, the adc bench at ss_cold took exactly the same decisions, with the same 0 at 0.2701 mV and 1 at 0.2005 mV (`signoff sim` with the copy as the comparator's extracted netlist, outside the project), so the asymmetry is not the cause.
+Five more copies of the extracted netlist were run the same way at ss_cold, each with one group of couplings removed. The schematic comparator with the 17 um tail capacitor and no wire loads, and the extracted one without the couplings of gate_p, gate_n, inp and inm, without those of di_p and di_n, or with only the couplings to vdd and vss, each gave consistent decisions (code error 0.500, 0.500, 0.500 and 0.473 LSB). With the four couplings between the di nodes and the gates (about 2.0 fF on each side and 0.06 to 0.15 fF across) halved the run stayed inconsistent, and with them removed it was consistent (0.473 LSB, bracket 0.101 to 0.201 mV).
+These runs change the trial levels too, so a consistent run shows only that no trial fell where the threshold differs between codes, not that the threshold no longer moves. The coupling from di to the gates, which carries the decision back onto each gate's 0.46 pF and through 40 kOhm onto the floating T, is the lead for the next attempt.
 The measurement is not widened to pass it. linearity_corners, agreement and trip_agreement stand in signoff/pending at ss_cold until the code dependence of the drawn comparator's kickback is found and removed.
