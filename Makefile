@@ -92,13 +92,13 @@ layout_png: $(GDS) $(BUILD)/gds/comparator.gds
 # exits non-zero.
 
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-BLOCK_GDS  := $(patsubst layout/%.tcl,$(BUILD)/gds/%.gds,$(wildcard layout/*.tcl))
+BLOCK_GDS  := $(patsubst layout/%.tcl,$(BUILD)/gds/%.gds,$(filter-out layout/magic_common.tcl,$(wildcard layout/*.tcl)))
 
 all: $(BLOCK_GDS)
 
 layout: $(BLOCK_GDS)
 
-$(BUILD)/gds/%.gds: layout/%.tcl
+$(BUILD)/gds/%.gds: layout/%.tcl layout/magic_common.tcl
 	mkdir -p $(BUILD)/gds
 	$(MAGIC) $< > $(BUILD)/gds/$*.log 2>&1 || { tail -n 20 $(BUILD)/gds/$*.log; exit 1; }
 

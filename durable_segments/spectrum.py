@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from durable_segments import noise_bench, spice
+from durable_segments import block_parameters, spice
 from durable_segments.calibration import SINE_LEVEL, sine_inputs, sndr_db
 from durable_segments.cli import environment, report
 from durable_segments.inl import CODES
@@ -94,12 +94,8 @@ def run_deck(text, levels, vcm, sigma, rng):
 
 def comparator_noise(folder, header, netlist, pdk_root):
     """Input-referred rms noise in V, the .noise estimate at this corner."""
-    output = spice.run(folder, "comparator_noise_run",
-                       noise_bench.deck(header, netlist, pdk_root))
-    found = re.findall(r"^noise_uv\s*=\s*(\S+)$", output, re.M)
-    if len(found) != 1:
-        raise BenchError(f"the noise deck printed noise_uv {len(found)} times")
-    return float(found[0]) * 1e-6
+    text = block_parameters.deck("noise", header, netlist, pdk_root)
+    return block_parameters.run(folder, "noise", text)["noise_uv"] * 1e-6
 
 
 def convert(folder, name, text, vdd, expected):

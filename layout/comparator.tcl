@@ -3,21 +3,14 @@
 # ----------------------------------------------------------------------------
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/comparator.tcl
 
+source layout/magic_common.tcl
+
 set cell comparator
 set gds  build/gds/$cell.gds
 
 # ----------------------------------------------------------------------------
 # Helpers (um)
 # ----------------------------------------------------------------------------
-
-# The generators draw broken contacts under `units microns`, so each device
-# is made in internal units.
-proc device {model x y args} {
-    units internal
-    set name [magic::gencell_makecell sky130::$model {*}$args]
-    units microns
-    getcell $name child 0 0 parent $x $y
-}
 
 proc rect {layer x0 y0 x1 y1} {
     set left   [format %.3f [expr {min($x0, $x1)}]]
@@ -554,22 +547,5 @@ pin vss  m2 -$ring_stub [expr {$pair_ring + 0.4}]
 # ----------------------------------------------------------------------------
 # Write and check
 # ----------------------------------------------------------------------------
-# The GDS is written first: after Magic's full DRC has run, its writer leaves
-# out the resistor implant (RPM), and the resistors extract as plain poly.
 
-file mkdir build/gds
-gds write $gds
-
-drc style drc(full)
-select top cell
-drc check
-drc catchup
-set errors [drc listall count total]
-puts "DRC errors: $errors"
-if {$errors != 0} {
-    foreach {rule boxes} [drc listall why] {
-        puts "  $rule: [llength $boxes] at [lrange [lindex $boxes 0] 0 3]"
-    }
-    exit 1
-}
-quit -noprompt
+write_and_check $gds

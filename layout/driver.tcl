@@ -2,16 +2,11 @@
 # driver.tcl   tristate bottom-plate driver drawn in Magic
 # ----------------------------------------------------------------------------
 
+source layout/magic_common.tcl
+
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
-
-proc device {model x y args} {
-    units internal
-    set cell [magic::gencell_makecell sky130::$model {*}$args]
-    units microns
-    getcell $cell child 0 0 parent $x $y
-}
 
 proc rect {layer x0 y0 x1 y1} {
     box $x0 $y0 $x1 $y1
@@ -81,20 +76,7 @@ pin vref m1  1.05 0.18
 pin vss  m1  1.05 [expr {$low + 0.18}]
 
 # ----------------------------------------------------------------------------
-# Check and write
+# Write and check
 # ----------------------------------------------------------------------------
 
-drc style drc(full)
-select top cell
-drc check
-drc catchup
-set errors [drc listall count total]
-puts "DRC errors: $errors"
-
-file mkdir build/gds
-gds write build/gds/driver.gds
-if {$errors != 0} {
-    drc listall why
-    exit 1
-}
-quit -noprompt
+write_and_check build/gds/driver.gds

@@ -3,21 +3,14 @@
 # ----------------------------------------------------------------------------
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/reset_switch.tcl
 
+source layout/magic_common.tcl
+
 set cell reset_switch
 set gds  build/gds/$cell.gds
 
 # ----------------------------------------------------------------------------
 # Helpers (um)
 # ----------------------------------------------------------------------------
-
-# The generators draw broken contacts under `units microns`, so each device
-# is made in internal units.
-proc device {model x y args} {
-    units internal
-    set name [magic::gencell_makecell sky130::$model {*}$args]
-    units microns
-    getcell $name child 0 0 parent $x $y
-}
 
 proc paint_box {layer x1 y1 x2 y2} {
     box $x1 $y1 $x2 $y2
@@ -111,19 +104,7 @@ port vdd     m1 [expr {$pfet_x + 0.775}] 1.25 [expr {$pfet_x + 1.005}] 1.3
 port vss     m1 -0.905 1.205 -0.675 1.255
 
 # ----------------------------------------------------------------------------
-# Checks and output
+# Write and check
 # ----------------------------------------------------------------------------
 
-select top cell
-drc check
-drc catchup
-set errors [drc listall count total]
-puts "DRC errors: $errors"
-if {$errors != 0} {
-    puts [drc listall why]
-}
-gds write $gds
-if {$errors != 0} {
-    exit 1
-}
-quit -noprompt
+write_and_check $gds

@@ -2,6 +2,8 @@
 # sampler.tcl   bottom-plate transmission gate drawn in Magic
 # ----------------------------------------------------------------------------
 
+source layout/magic_common.tcl
+
 # ----------------------------------------------------------------------------
 # Placement (um)
 # ----------------------------------------------------------------------------
@@ -14,13 +16,6 @@ set nfet_y      1.26
 set pfet_y      [expr {$nfet_y + 2.565}]
 set top         [expr {$pfet_y + 1.305}]
 set gap_y       [expr {$nfet_y + 1.08 + 0.12}]
-
-proc device {model x y args} {
-    units internal
-    set cell [magic::gencell_makecell sky130::$model {*}$args]
-    units microns
-    getcell $cell child 0 0 parent $x $y
-}
 
 proc wire {layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
@@ -81,19 +76,7 @@ port vdd     metal1 [expr {$centre_x + 0.89}] [expr {$pfet_y + 0.995}]
 port vss     metal1 [expr {$centre_x - 0.745}] [expr {$nfet_y - 0.995}]
 
 # ----------------------------------------------------------------------------
-# Check and write
+# Write and check
 # ----------------------------------------------------------------------------
 
-select top cell
-drc check
-drc catchup
-set errors [drc listall count total]
-puts "DRC errors: $errors"
-foreach {rule boxes} [drc listall why] {
-    puts "  $rule: $boxes"
-}
-gds write build/gds/sampler.gds
-if {$errors != 0} {
-    exit 1
-}
-quit -noprompt
+write_and_check build/gds/sampler.gds
