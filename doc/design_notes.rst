@@ -323,3 +323,10 @@ With both cross couplings set to their mean (0.105 fF) in a copy of the extracte
 Five more copies of the extracted netlist were run the same way at ss_cold, each with one group of couplings removed. The schematic comparator with the 17 um tail capacitor and no wire loads, and the extracted one without the couplings of gate_p, gate_n, inp and inm, without those of di_p and di_n, or with only the couplings to vdd and vss, each gave consistent decisions (code error 0.500, 0.500, 0.500 and 0.473 LSB). With the four couplings between the di nodes and the gates (about 2.0 fF on each side and 0.06 to 0.15 fF across) halved the run stayed inconsistent, and with them removed it was consistent (0.473 LSB, bracket 0.101 to 0.201 mV).
 These runs change the trial levels too, so a consistent run shows only that no trial fell where the threshold differs between codes, not that the threshold no longer moves. The coupling from di to the gates, which carries the decision back onto each gate's 0.46 pF and through 40 kOhm onto the floating T, is the lead for the next attempt.
 The measurement is not widened to pass it. linearity_corners, agreement and trip_agreement stand in signoff/pending at ss_cold until the code dependence of the drawn comparator's kickback is found and removed.
+
+40. trip_agreement missed at ff_hot part-way through the drawing
+----------------------------------------------------------------
+
+With the sampler, driver and reset switch extracted and the comparator still a schematic, now without its estimated wire loads, trip_agreement read 0.296 LSB at ff_hot against 0.25 (`signoff run` of the rows on a configuration that left the comparator undrawn, outside the project).
+The transistors' bracket at ff_hot was 0.28 mV wide (-0.151 to 0.128 mV) and the model's trip point, 0.128 mV, sat at its top, so the row measured mostly the width of the bracket, which depends on how near the nine conversions' trials fall to the threshold.
+Nothing was mended. With the drawn comparator the row reads 0.052 LSB at ff_hot, but the row can miss again whenever the trials leave a bracket wider than 0.25 LSB.
