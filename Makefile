@@ -181,7 +181,7 @@ test_mode: all
 # output spectrum on transistors (outside CI, result in the README)
 # ----------------------------------------------------------------------------
 # 128 conversions of a held sine in eight ngspice runs side by side, with the
-# comparator noise added as a seeded source (about 15 minutes on 8 cores).
+# comparator noise added as a seeded source (about 10 minutes on 8 cores).
 
 spectrum: all
 	signoff sim spectrum/spectrum.toml spectrum --corner tt --samples 0

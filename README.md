@@ -280,21 +280,21 @@ The last line of a run gives the verdict.
 Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 signoff/pending is not empty. It lists logic_power (1.0793 uW against 0.40 uW, missed after three recorded attempts), comparator_power (0.336 uW against 0.20 uW on the drawn comparator, one recorded attempt), power_budget (1.632 uW against 0.80 uW, which follows from both), and linearity_corners, agreement and trip_agreement, which are not measured at ss_cold on the extracted blocks because the drawn comparator's decisions are inconsistent there by 0.07 mV.
-`.ci/run` passed (exit 0) in a fresh clone of commit d8bdb5c, with a copy of shared/ beside it and an empty HOME, in 2229 s (37 min 9 s) on this machine (8 cores), against 2485 s for commit c414476 with one configuration after another and the schematic blocks.
-The table below gives each part's wall time in that run. The six configurations ran side by side after the build and tests.
+`.ci/run` passed (exit 0) in a fresh clone of commit f3588d2, with a copy of shared/ beside it, CI=true and an empty HOME, in 1867 s (31 min 7 s) on this machine (8 cores, no other job running), against 2485 s for commit c414476 with one configuration after another and the schematic blocks.
+The table below gives each part's wall time in that run. The six configurations ran side by side after the build and tests. Every figure of signoff/adc.toml and every fault's figure equal those of the CI run of commit d8bdb5c (2229 s, with one single-thread simulation outside CI sharing its last ten minutes), which section 3 names.
 
 | Part | Wall time | Verdict |
 |---|---|---|
-| Build (make all: logic, model, logic bench, OpenROAD flow, layouts) and 238 tests | 297 s (the whole less signoff/adc.toml) | passed |
-| signoff/adc.toml | 1932 s (rows 1198 s, the four faults 734 s) | SIGNOFF OPEN, only the six rows of signoff/pending failed |
-| signoff/comparator.toml | 369 s | SIGNOFF PASS |
-| signoff/dac_array.toml | 59 s | SIGNOFF PASS |
-| signoff/sampler.toml | 26 s | SIGNOFF PASS |
-| signoff/reset_switch.toml | 20 s | SIGNOFF PASS |
-| signoff/driver.toml | 18 s | SIGNOFF PASS |
-| Whole of .ci/run | 2229 s | exit 0 |
+| Build (make all: logic, model, logic bench, OpenROAD flow, layouts) and 238 tests | 242 s (the whole less signoff/adc.toml) | passed |
+| signoff/adc.toml | 1625 s (rows 870 s, the four faults 754 s) | SIGNOFF OPEN, only the six rows of signoff/pending failed |
+| signoff/comparator.toml | 294 s | SIGNOFF PASS |
+| signoff/dac_array.toml | 53 s | SIGNOFF PASS |
+| signoff/sampler.toml | 23 s | SIGNOFF PASS |
+| signoff/reset_switch.toml | 19 s | SIGNOFF PASS |
+| signoff/driver.toml | 17 s | SIGNOFF PASS |
+| Whole of .ci/run | 1867 s | exit 0 |
 
-This still misses the specification's aim of 30 minutes for CI by about 7 minutes. signoff/adc.toml alone takes 32 minutes. Run after it, the block configurations would have added about their 492 s. No bench of signoff/adc.toml was changed for time. One single-thread ngspice run outside CI (note 39) shared the machine during the last ten minutes of the run.
+This misses the specification's aim of 30 minutes for CI by about one minute. signoff/adc.toml alone takes 27 minutes. Run after it, the block configurations would have added about their 406 s. No bench of signoff/adc.toml was changed for time.
 The figures of section 3 come from the run named there.
 
 Four planted faults are checked by every run of signoff/adc.toml, with the figures in the table below from the CI run of commit d8bdb5c.
