@@ -136,7 +136,8 @@ Cycle     Phase    Action
 ========  =======  =====================================================================================
 
 There are exactly ten decisions in a frame, and comp_clk is never high while the sampler is on.
-The comparator takes 8.8 to 29.9 ns to decide at 0.45 mV of overdrive (tables/delay_comparator.csv, ff_hot to ss_cold), well inside the 625 ns half cycle.
+The drawn comparator decides in 38.70 ns at 0.5 LSB of overdrive at ss_cold (comparator bench on the extracted comparator, sign-off run of section 4), well inside the 625 ns half cycle. That bench has not been run on the extracted comparator at tt or ff_hot.
+The 8.8 to 29.9 ns at 0.45 mV of tables/delay_comparator.csv (ff_hot to ss_cold) come from the schematic netlist of commit b95c215, before the comparator was drawn and its tail capacitor raised from 15 um to 17 um.
 
 6. Power
 --------
@@ -238,7 +239,7 @@ The transfer and code error at the nine DC inputs on transistors, at every corne
 
 .. image:: transfer.png
 
-The comparator's decision time against overdrive (tables/delay_comparator.csv) is shown below.
+The schematic comparator's decision time against overdrive (tables/delay_comparator.csv, schematic netlist of commit b95c215, not the drawn comparator) is shown below.
 
 .. image:: comparator_delay.png
 

@@ -226,3 +226,8 @@ The table below keeps each finding with its fix and the test or run that covers 
      - blocks comparator_noise, agreement, identification and trim_yield
      - The noise bench (durable_segments/noise_bench.py) reads the simulated netlist, finds every nfet of the comparator whose gate is gate_p or gate_n, checks that both sides have the same total width, and writes the deck's two noise sums from their names. The block parameters use the same deck. Every other bench probes nets of sar_analog or of the comparator by name, which extraction keeps.
      - tests/test_noise_bench.py finds the schematic's two devices and the four fingers of a finger-by-finger case (tests/cases/comparator_fingers.spice), and refuses unequal sides and a missing side. On the extracted comparator the noise bench printed 0.176 (tt), 0.120 (ss_cold) and 0.181 (ff_hot) LSB rms, and the calibration bench, whose model parameters include that noise, ran at every corner (`signoff run signoff/adc.toml` in the CI run of commit d8bdb5c).
+   * - E6
+     - The documents gave the schematic comparator's decision times as the product's; the drawn comparator takes 38.70 ns at ss_cold.
+     - degrades the datasheet
+     - Each decision time names its netlist.
+     - No test; datasheet sections 5 and 10, README section 6.

@@ -235,7 +235,7 @@ The kit's MIM mismatch (0.47% over the square root of the area in um2, about 0.1
 
 Each block's shortest bench was also run once, outside CI, at the crossings that the ranges allow: ss at -40 C and at 85 C with 1.7 V, ff at 85 C with 1.7 V and at -40 C with 1.9 V, ss at 1.7 V and -40 C with resistors and capacitors low, and ff at 1.9 V and 85 C with them high.
 `make crossings` runs them from crossings/crossings.toml, which is kept outside signoff/ so that CI does not run it, and writes crossings/results.md.
-Every row was met at every crossing (crossings/results.md, from `make crossings` on the design of commit b81e4e0, schematic blocks with the extracted array). The slowest decision is the comparator's at ss with 1.7 V, -40 C and resistors and capacitors low, 36.0 ns against the 50 ns limit, where the new comparator integrates longest.
+Every row was met at every crossing (crossings/results.md, from `make crossings` on the design of commit b81e4e0, schematic blocks with the extracted array). The slowest decision is the schematic comparator's at ss with 1.7 V, -40 C and resistors and capacitors low, 36.0 ns against the 50 ns limit, where it integrates longest. The drawn blocks have not been run at the crossings.
 At the driver enable edge T falls below ground by up to 0.1 V for about 3 ns at -40 C, which the driver bench prints as top_min_v and no row gates (doc/design_notes.rst, note 11).
 
 Two observations from the model's parameter decks are not acted on.
